@@ -1,0 +1,82 @@
+* core: I_OUT from -20 to 100 C at code 76, both rotation states
+
+.csparam vddc={vdd}
+
+* Supply and reference
+vsup vdd 0 {vdd}
+iref 0 iref 100n
+
+* Code 76 (TRIM6, TRIM3 and TRIM2 high), each pin through 1 kOhm
+vhigh high 0 {vdd}
+rtrim0 0 trim0 1k
+rtrim1 0 trim1 1k
+rtrim2 high trim2 1k
+rtrim3 high trim3 1k
+rtrim4 0 trim4 1k
+rtrim5 0 trim5 1k
+rtrim6 high trim6 1k
+
+* Rotation through 1 kOhm
+vrot rots 0 0
+rrot rots rot 1k
+
+* Front end
+xladder iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
++ t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45
++ t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64 t65 t66 t67 t68
++ t69 t70 t71 t72 t73 t74 t75 t76 t77 t78 t79 t80 t81 t82 t83 t84 t85 t86 t87 t88 t89 t90 t91
++ t92 t93 t94 t95 t96 t97 t98 t99 t100 t101 t102 t103 t104 t105 t106 t107 t108 t109 t110 t111
++ t112 t113 t114 t115 t116 t117 t118 t119 t120 t121 t122 t123 t124 t125 t126 t127 vg1 0
++ thermo_ladder
+xtapmux vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11
++ t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34
++ t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57
++ t58 t59 t60 t61 t62 t63 t64 t65 t66 t67 t68 t69 t70 t71 t72 t73 t74 t75 t76 t77 t78 t79 t80
++ t81 t82 t83 t84 t85 t86 t87 t88 t89 t90 t91 t92 t93 t94 t95 t96 t97 t98 t99 t100 t101 t102
++ t103 t104 t105 t106 t107 t108 t109 t110 t111 t112 t113 t114 t115 t116 t117 t118 t119 t120 t121
++ t122 t123 t124 t125 t126 t127 vg2 thermo_tapmux
+xcore vdd 0 vg1 vg2 rot iout ib_ota ib_cmph ib_cmpl ib_int thermo_core
+
+* Converter inputs, one pfet diode each, IOUT through an ammeter
+xliout lout lout vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+vmout lout iout 0
+xlota ib_ota ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xlcmph ib_cmph ib_cmph vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xlcmpl ib_cmpl ib_cmpl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xlint ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* Solver settings
+* In the HSPICE-compatible mode that the kit needs, ngspice solves every DC
+* point from cold, and the core then falls back to gmin stepping each time.
+* These starting values (tt, 27 C, pfet side from VDD) keep most points to a
+* few dozen Newton steps.
+.option klu reltol=1e-6
+.nodeset v(xcore.a)=0.435 v(xcore.b)=0.070 v(xcore.c)=0.531 v(xcore.d)=0.073 v(xcore.d6)=0.174
++ v(xcore.dba)={vdd-1.043} v(xcore.dbb)={vdd-1.055} v(xcore.e)=0.469 v(xcore.f2)=0.521
++ v(xcore.f4)=0.556 v(xcore.g1)={vdd-1.043} v(xcore.g2)={vdd-1.054} v(xcore.gp)={vdd-0.976}
++ v(xcore.nd)=0.495 v(xcore.s1a)={vdd-0.210} v(xcore.s1d)={vdd-0.209} v(xcore.s1i)={vdd-0.209}
++ v(xcore.s1s)={vdd-0.209} v(xcore.s2c)={vdd-0.201} v(xcore.s2d)={vdd-0.201}
++ v(xcore.s2i)={vdd-0.201} v(xcore.s2s)={vdd-0.201} v(xcore.s5)={vdd-0.213} v(xcore.sbh)=0.202
++ v(xcore.sbi)=0.202 v(xcore.sbl)=0.202 v(xcore.sbo)=0.202 v(xcore.sn)={vdd-0.213}
++ v(xcore.snd)=0.199 v(xcore.sns)=0.199 v(xcore.sp)={vdd-0.212} v(xcore.vcn)=0.673
++ v(xcore.vcp)={vdd-1.159}
+.nodeset v(xtapmux.m5_0)=0.44 v(xtapmux.m5_1)=0.44 v(xtapmux.m5_2)=0.44 v(xtapmux.m5_3)=0.44
++ v(xtapmux.m6_0)=0.44 v(xtapmux.m6_1)=0.44 v(vg2)=0.44
+
+.control
+set wr_singlescale
+set appendwrite
+
+* Both rotation states, each a sweep over temperature
+dc temp -20 100 5
+let temperature = "temp-sweep"
+let rotation = 0 * temperature
+wrdata core.txt temperature rotation i(vmout)
+alter vrot dc = $&vddc
+dc temp -20 100 5
+let temperature = "temp-sweep"
+let rotation = 0 * temperature + 1
+wrdata core.txt temperature rotation i(vmout)
+.endc
+
+.end

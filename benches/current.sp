@@ -1,0 +1,57 @@
+* current: supply current of the whole circuit, logic as kit cells clocked at 1 MHz
+.include ../spice/thermo_analog.spice
+.include ../build/synth/thermo_ctrl_gates.spice
+.include lib/pins.sp
+
+.param vdd=1.8
+.param reset_hold=5u
+.param clock_period=1u
+* The first DIR period after release is measured, with the logic's 33 clocks in it
+.param periods=2.3
+.param period_nominal=32.7u
+.param stop_time={reset_hold + periods*period_nominal}
+
+* Only the macro's supply is measured; references and words come from their own sources
+vdd vdd 0 {vdd}
+xrefs iref vrefc bench_refs
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 bench_trim code=76 level={vdd}
+xoffset off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 bench_offset code=1093 level={vdd}
+vclock clock_source 0 pulse(0 {vdd} {clock_period/2} 2n 2n {clock_period/2-2n} {clock_period})
+rclock clock_source clk 50
+vreset reset_source 0 pwl(0 0 {reset_hold} 0 {reset_hold+10n} {vdd})
+rreset reset_source rst_n 1k
+
+xanalog vdd 0 iref vrefc rst_n rot trim0 trim1 trim2 trim3 trim4 trim5 trim6 dir thermo_analog
+xlogic vdd 0 clk rst_n dir trim0 trim1 trim2 trim3 trim4 trim5 trim6
++ off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 valid rot
++ thermo_ctrl_gates
+
+* DOUT and VALID drive the chip's register inputs
+cdout0 dout0 0 5f
+cdout1 dout1 0 5f
+cdout2 dout2 0 5f
+cdout3 dout3 0 5f
+cdout4 dout4 0 5f
+cdout5 dout5 0 5f
+cdout6 dout6 0 5f
+cdout7 dout7 0 5f
+cdout8 dout8 0 5f
+cdout9 dout9 0 5f
+cdout10 dout10 0 5f
+cdout11 dout11 0 5f
+cdout12 dout12 0 5f
+cvalid valid 0 5f
+
+* The kit's flops mis-latch at the default reltol with ns clock edges
+.options klu reltol=1e-4
+.tran 50n {stop_time}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(dir) i(vdd)
+run
+wrdata current.txt v(dir) i(vdd)
+.endc
+.end

@@ -1,0 +1,27 @@
+Pulse frequency depended on the time step
+=========================================
+
+What failed
+-----------
+
+The first whole-circuit runs used 0.5 µs time steps. At tt the logic counted 15
+edges where the deck counted 17, and the half period of the integrator differed by
+up to 1.5% between runs that differed only in step size and integration method.
+
+Cause
+-----
+
+Around each comparator trip the latch and the steering switches move in tens of
+nanoseconds. With long steps the trapezoidal rule rang on DIR and flipped the latch
+for 20 to 80 ns (three DIR edges at one threshold crossing, too short for the
+synchronizer to see), and the comparator delays were read short. Against a 10 ns
+run, 20, 50 and 100 ns steps read the frequency 0.03%, 0.23% and 0.7% high.
+
+Fix
+---
+
+The supply bench, which needs the frequency to a small fraction of 0.27% (1 °C at
+100 °C), runs with 20 ns steps. The spread, whole and current benches run with
+50 ns steps, which is well inside their limits, and the startup bench with 100 ns
+steps, since it reads a time in microseconds. Every transient uses KLU, which was
+17% faster than the default solver with the same result.

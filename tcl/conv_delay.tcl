@@ -1,0 +1,54 @@
+# Comparator delays from sampled waveforms
+
+source [file join [file dirname [file normalize [info script]]] phase.tcl]
+
+namespace eval conv {
+    namespace export crossing delay worst shift
+}
+
+# Time at which values cross level in the given direction (rise or fall),
+# at or after time start, by linear interpolation between samples.
+proc conv::crossing {times values level direction {start -inf}} {
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall, not $direction"
+    }
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "need two or more samples of time and value"
+    }
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        set t1 [lindex $times $k]
+        if {$t1 < $start} continue
+        set v0 [expr {[lindex $values $k-1] - $level}]
+        set v1 [expr {[lindex $values $k] - $level}]
+        if {$direction eq "rise" ? ($v0 < 0 && $v1 >= 0) : ($v0 > 0 && $v1 <= 0)} {
+            set t0 [lindex $times $k-1]
+            set t [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
+            if {$t >= $start} {
+                return $t
+            }
+        }
+    }
+    error "no $direction through $level after $start"
+}
+
+# Delay from the input difference crossing zero (in the input's direction) to the
+# active-low output falling through half of its supply. The output must start high,
+# and the first fall counts, so a comparator that trips early gives a negative delay.
+proc conv::delay {times difference direction output supply} {
+    if {[lindex $output 0] <= $supply / 2.0} {
+        error "output starts low, so no trip can be timed"
+    }
+    set input [conv::crossing $times $difference 0.0 $direction]
+    set trip [conv::crossing $times $output [expr {$supply / 2.0}] fall]
+    return [expr {$trip - $input}]
+}
+
+# Larger of two delays
+proc conv::worst {first second} {
+    return [expr {max($first, $second)}]
+}
+
+# Size of the change between the two supplies
+proc conv::shift {low high} {
+    return [expr {abs($high - $low)}]
+}

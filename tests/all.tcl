@@ -1,0 +1,53 @@
+#!/usr/bin/env tclsh
+# Runs every tests/*.test and ends with "N passed, N failed"
+
+package require tcltest 2.5
+
+set here [file dirname [file normalize [info script]]]
+set total(passed) 0
+set total(failed) 0
+set failedNames {}
+
+# Count each test as it runs, because tcltest clears its tally after every file.
+rename ::tcltest::test ::tcltest::TestOne
+proc ::tcltest::test {name args} {
+    set before $::tcltest::numTests(Failed)
+    set passedBefore $::tcltest::numTests(Passed)
+    uplevel 1 [list ::tcltest::TestOne $name {*}$args]
+    if {$::tcltest::numTests(Failed) > $before} {
+        lappend ::failedNames $name
+        incr ::total(failed)
+    } elseif {$::tcltest::numTests(Passed) > $passedBefore} {
+        incr ::total(passed)
+    }
+}
+namespace eval ::tcltest {namespace export test}
+
+::tcltest::configure -testdir $here -singleproc 1 {*}$argv
+::tcltest::runAllTests
+
+# Known misses stay listed in tests/misses with their reason, and don't fail the run.
+set listed {}
+set missFile [file join $here misses]
+if {[file exists $missFile]} {
+    set stream [open $missFile]
+    foreach line [split [read $stream] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        dict set listed [lindex $line 0] [lrange $line 1 end]
+    }
+    close $stream
+}
+set unlisted {}
+foreach name $failedNames {
+    if {[dict exists $listed $name]} {
+        puts "listed miss: $name: [dict get $listed $name]"
+    } else {
+        lappend unlisted $name
+    }
+}
+if {[llength $unlisted]} {
+    puts "unlisted failures: [join $unlisted {, }]"
+}
+puts "$total(passed) passed, $total(failed) failed"
+exit [expr {[llength $unlisted] > 0 || $total(passed) + $total(failed) == 0}]

@@ -1,0 +1,70 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ctrlTest {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # Scratch space outside the project, removed at the end
+    variable work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] ctrl_test_[pid]]
+
+    # Checks of tests/cases/ctrl_tb.sv, in the order that it prints them
+    variable checks {
+        reset_outputs_zero       {dout, valid and rot are 0 at time 0, during reset and at once on a reset}
+        outputs_known            {no output is ever unknown}
+        first_window_skipped     {the first window after reset is not reported}
+        both_edges_counted       {a window with 5 rising and 5 falling DIR edges reads 10}
+        boundary_edge_once       {an edge on a window's last clock counts in exactly one window, at every phase}
+        valid_one_clock          {valid is high for exactly one clock}
+        valid_period             {reports come exactly one window apart}
+        rot_half_window          {rot toggles once a window, half a window before each report}
+        negative_reading         {10 edges less an offset of 25 read -15 in two's complement}
+        positive_reading         {10 edges less an offset of 3 read 7}
+        saturation               {4200 edges in a window read 4095}
+        saturation_before_offset {the count saturates before the offset is taken off (4200 less 95 reads 4000)}
+        trim_change_restarts     {a trim change restarts the window and skips the next report}
+        trim_window_complete     {the first reported window after a trim change loses no edge}
+        sync_latency             {a DIR edge reaches the count 3 clocks later, through two synchronizer flops}
+    }
+}
+
+# Compile and run the testbench once. Returns a dict of check name to result.
+proc ctrlTest::simulate {} {
+    variable root
+    variable work
+    file mkdir $work
+    set image [file join $work ctrl_tb.vvp]
+    file delete $image
+    exec iverilog -g2012 -o $image -s ctrl_tb \
+        [file join $root rtl thermo_ctrl.sv] [file join $root tests cases ctrl_tb.sv] 2>@1
+    set output [exec vvp -n $image]
+    if {![regexp -line {^done$} $output]} {
+        error "the testbench did not finish: [string range $output end-300 end]"
+    }
+    set results {}
+    foreach {-> name result} [regexp -all -line -inline {^check (\w+) (.*)$} $output] {
+        dict set results $name $result
+    }
+    return $results
+}
+
+set ctrlTest::results {}
+test ctrl-run {the testbench builds and runs to its end} -body {
+    set ctrlTest::results [ctrlTest::simulate]
+    dict size $ctrlTest::results
+} -result [expr {[llength $ctrlTest::checks] / 2}]
+
+foreach {name description} $ctrlTest::checks {
+    test ctrl-$name $description -body {
+        dict get $ctrlTest::results $name
+    } -result pass
+}
+
+test ctrl-cosim-lint {the d_cosim wrapper passes Verilator's lint at both windows} -body {
+    foreach window {20000 250} {
+        exec verilator --lint-only -Wall -GWINDOW_CYCLES=$window --top-module thermo_ctrl_cosim \
+            [file join $ctrlTest::root rtl thermo_ctrl_cosim.v] [file join $ctrlTest::root rtl thermo_ctrl.sv]
+    }
+    return clean
+} -result clean
+
+file delete -force $ctrlTest::work
+cleanupTests

@@ -1,0 +1,63 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ctrlGatesTest {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # Scratch space outside the project, removed at the end
+    variable work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] ctrl_gates_test_[pid]]
+    file mkdir $work
+}
+
+# Runs gates.tcl on a case. Returns {exit code, whether the netlist was written}.
+proc ctrlGatesTest::convert {case} {
+    variable root
+    variable work
+    set output [file join $work tiny.spice]
+    set status [catch {
+        exec tclsh [file join $root tcl make gates.tcl] [file join $root tests cases ctrl_gates_$case.json] \
+            tiny tiny_gates $output 2>@1
+    }]
+    return [list $status [file exists $output]]
+}
+
+proc ctrlGatesTest::contents {path} {
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+test ctrl_gates-known {a small netlist comes out with the kit's pin order and wire estimates} -body {
+    ctrlGatesTest::convert tiny
+    string equal [ctrlGatesTest::contents [file join $ctrlGatesTest::work tiny.spice]] \
+        [ctrlGatesTest::contents [file join $ctrlGatesTest::root tests cases ctrl_gates_tiny.spice]]
+} -result 1
+
+test ctrl_gates-flop-pins {the flop's pins follow the kit's order CLK D RESET_B, not the JSON's} -body {
+    ctrlGatesTest::convert tiny
+    regexp -line {^x1 CLK a_n RST_N VGND VGND VPWR VPWR Y0 sky130_fd_sc_hd__dfrtp_1$} \
+        [ctrlGatesTest::contents [file join $ctrlGatesTest::work tiny.spice]]
+} -result 1
+
+test ctrl_gates-missing {a missing netlist fails and writes nothing} -body {
+    ctrlGatesTest::convert absent
+} -result {1 0}
+
+test ctrl_gates-garbled {a cut-off netlist fails and writes nothing} -body {
+    ctrlGatesTest::convert garbled
+} -result {1 0}
+
+test ctrl_gates-unknown-cell {a cell that the kit lacks fails} -body {
+    ctrlGatesTest::convert unknown_cell
+} -result {1 0}
+
+test ctrl_gates-constant {a constant on a cell pin fails} -body {
+    ctrlGatesTest::convert constant
+} -result {1 0}
+
+test ctrl_gates-shared-port {two ports on one net fail} -body {
+    ctrlGatesTest::convert shared_port
+} -result {1 0}
+
+file delete -force $ctrlGatesTest::work
+cleanupTests
