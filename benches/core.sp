@@ -46,20 +46,8 @@ xlcmpl ib_cmpl ib_cmpl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 p
 xlint ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * Solver settings
-* In the HSPICE-compatible mode that the kit needs, ngspice solves every DC
-* point from cold, and the core then falls back to gmin stepping each time.
-* These starting values (tt, 27 C, pfet side from VDD) keep most points to a
-* few dozen Newton steps.
 .option klu reltol=1e-6
-.nodeset v(xcore.a)=0.435 v(xcore.b)=0.070 v(xcore.c)=0.531 v(xcore.d)=0.073 v(xcore.d6)=0.174
-+ v(xcore.dba)={vdd-1.043} v(xcore.dbb)={vdd-1.055} v(xcore.e)=0.469 v(xcore.f2)=0.521
-+ v(xcore.f4)=0.556 v(xcore.g1)={vdd-1.043} v(xcore.g2)={vdd-1.054} v(xcore.gp)={vdd-0.976}
-+ v(xcore.nd)=0.495 v(xcore.s1a)={vdd-0.210} v(xcore.s1d)={vdd-0.209} v(xcore.s1i)={vdd-0.209}
-+ v(xcore.s1s)={vdd-0.209} v(xcore.s2c)={vdd-0.201} v(xcore.s2d)={vdd-0.201}
-+ v(xcore.s2i)={vdd-0.201} v(xcore.s2s)={vdd-0.201} v(xcore.s5)={vdd-0.213} v(xcore.sbh)=0.202
-+ v(xcore.sbi)=0.202 v(xcore.sbl)=0.202 v(xcore.sbo)=0.202 v(xcore.sn)={vdd-0.213}
-+ v(xcore.snd)=0.199 v(xcore.sns)=0.199 v(xcore.sp)={vdd-0.212} v(xcore.vcn)=0.673
-+ v(xcore.vcp)={vdd-1.159}
+.include lib/core_nodeset.sp
 .nodeset v(xtapmux.m5_0)=0.44 v(xtapmux.m5_1)=0.44 v(xtapmux.m5_2)=0.44 v(xtapmux.m5_3)=0.44
 + v(xtapmux.m6_0)=0.44 v(xtapmux.m6_1)=0.44 v(vg2)=0.44
 

@@ -44,7 +44,8 @@ cdout12 dout12 0 5f
 cvalid valid 0 5f
 
 * The kit's flops mis-latch at the default reltol with ns clock edges
-.options klu reltol=1e-4
+* xmu below 0.5 damps the trapezoidal ringing that flipped the latch
+.options klu xmu=0.45 reltol=1e-4
 .tran 50n {stop_time}
 
 .control

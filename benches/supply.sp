@@ -39,7 +39,8 @@ xload_low dir_low 0 0 vdd_low vdd_low dir_low_buffered sky130_fd_sc_hd__buf_1
 xload_high dir_high 0 0 vdd_high vdd_high dir_high_buffered sky130_fd_sc_hd__buf_1
 
 * 20 ns steps hold the period to 0.03%; 1 C is 0.27% at 100 C
-.options klu
+* xmu below 0.5 damps the trapezoidal ringing that flipped the latch
+.options klu xmu=0.45
 .tran 20n {stop_time}
 
 .control

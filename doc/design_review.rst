@@ -100,3 +100,34 @@ stands on ``signoff/pending`` under the key given.
        attempts, out of reach. The correction of R5 takes the curvature.
      - Row ``ladder_tc`` (bench ``ladder`` at three corners), pending
        ``thermo:spec:ladder_tc``.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, with nothing simulated, found the case
+below. It held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - DOUT is the macro's only data output, so the trim procedure can read a count only
+       with OFFSET at 0. The curvature correction then still acts. With K near 1.43e-4
+       (4.8 LSB removed at D = −80), a correctly trimmed part that counts 1093 at 0 °C and
+       1433 at 85 °C reads about 1211 and 1657. The procedure sees 5.25 counts per kelvin
+       instead of 4.0 and lowers a correct gain by about 24%. A model bench that hands the
+       model's internal counts to the procedure would pass while no real part could be
+       trimmed.
+     - serious
+     - The correction is bypassed while OFFSET is 0, so that DOUT is the raw count. The rule
+       is written in thermo_ctrl's description, and the logic bench will run the trim
+       procedure from DOUT and VALID alone. thermo_ctrl has no correction yet, so DOUT is
+       count − OFFSET today and the case cannot occur.
+     - Pending ``curvature_correction`` and ``thermo:spec:logic_bench``. The whole bench
+       reads the raw count through DOUT with OFFSET at 0.

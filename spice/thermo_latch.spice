@@ -34,8 +34,10 @@ xo4 DIR QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26
 cw_set SET_N VSS 3f
 cw_reset RESET_N VSS 3f
 cw_rst RST_N VSS 3f
-cw_q Q VSS 1f
-cw_qb QB VSS 1f
+* Q and QB each reach eight gates and drains. With 1 fF on them a 50 ns time
+* step let Newton flip the latch to its other state and back in one step.
+cw_q Q VSS 5f
+cw_qb QB VSS 5f
 cw_chg CHG VSS 3f
 cw_dsc DSC VSS 3f
 cw_dir DIR VSS 5f

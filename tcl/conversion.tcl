@@ -38,6 +38,19 @@ proc conversion::countErrors {edges validTimes counts window latency minimumEdge
     return $errors
 }
 
+# Fail where two DIR edges lie closer than minimum seconds: DIR chattered,
+# and no frequency read from it means anything.
+proc conversion::checkSpacing {edges minimum} {
+    set last -Inf
+    foreach edge $edges {
+        if {$edge - $last < $minimum} {
+            error "DIR edges at $last and $edge s are closer than $minimum s"
+        }
+        set last $edge
+    }
+    return [llength $edges]
+}
+
 # Pulse frequency from rising DIR edges, after dropping the first skip.
 proc conversion::steadyFrequency {risingEdges skip} {
     set kept [lrange $risingEdges $skip end]

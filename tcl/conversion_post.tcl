@@ -28,6 +28,12 @@ proc edgesOf {data column level {direction both}} {
     return [wave::cross [dict get $data time] [wave::column $data $column] $level $direction]
 }
 
+# Rising DIR edges for a frequency, after checking that DIR never chattered
+proc risingEdges {data column level} {
+    conversion::checkSpacing [edgesOf $data $column $level] 1e-6
+    return [edgesOf $data $column $level rise]
+}
+
 # Two's complement word from bit columns sampled at time t
 proc wordAt {data prefix bits t level} {
     set times [dict get $data time]
@@ -61,8 +67,8 @@ proc whole {} {
 proc supply {} {
     foreach state {0 1} {
         set data [wave::read [runFile supply_$state.txt] {v(dir_low) v(dir_high)}]
-        lappend low [conversion::steadyFrequency [edgesOf $data v(dir_low) 0.81 rise] 0]
-        lappend high [conversion::steadyFrequency [edgesOf $data v(dir_high) 0.99 rise] 0]
+        lappend low [conversion::steadyFrequency [risingEdges $data v(dir_low) 0.81] 0]
+        lappend high [conversion::steadyFrequency [risingEdges $data v(dir_high) 0.99] 0]
     }
     set low [expr {([lindex $low 0] + [lindex $low 1]) / 2.0}]
     set high [expr {([lindex $high 0] + [lindex $high 1]) / 2.0}]
@@ -78,7 +84,9 @@ proc startup {} {
     if {$release eq ""} {
         error "RST_N never rose"
     }
-    set delay [conversion::toggleDelay [edgesOf $data v(dir) $level] $release 2]
+    set edges [edgesOf $data v(dir) $level]
+    conversion::checkSpacing $edges 1e-6
+    set delay [conversion::toggleDelay $edges $release 2]
     puts "first_toggle_us = [expr {$delay * 1e6}]"
 }
 
@@ -88,7 +96,7 @@ proc spread {} {
         set sum 0.0
         foreach state {0 1} {
             set data [wave::read [runFile spread_${temperature}_$state.txt] {v(dir)}]
-            set frequency [conversion::steadyFrequency [edgesOf $data v(dir) $level rise] 0]
+            set frequency [conversion::steadyFrequency [risingEdges $data v(dir) $level] 0]
             puts "freq_${temperature}_${state}_hz = $frequency"
             set sum [expr {$sum + $frequency}]
         }
@@ -101,7 +109,7 @@ proc spread {} {
 proc current {} {
     set level [threshold]
     set data [wave::read [runFile current.txt] {v(dir) i(vdd)}]
-    set rising [edgesOf $data v(dir) $level rise]
+    set rising [risingEdges $data v(dir) $level]
     # ngspice's source current flows into the positive node
     set mean [conversion::meanOverPeriods [dict get $data time] [wave::column $data i(vdd)] $rising 1]
     puts "idd_ua = [expr {-$mean * 1e6}]"

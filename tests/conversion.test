@@ -41,6 +41,14 @@ test conversion-count-6 {no reported window fails} -body {
     conversion::countErrors [evenEdges 40] {} {} 100e-6 2e-6 4
 } -returnCodes error -result {the logic reported no window}
 
+test conversion-spacing-1 {edges far apart pass} -body {
+    conversion::checkSpacing {1e-6 20e-6 40e-6} 1e-6
+} -result 3
+
+test conversion-spacing-2 {a chattering pair fails, wherever it lies} -body {
+    list [catch {conversion::checkSpacing {1e-6 20e-6 20.05e-6 40e-6} 1e-6}] [catch {conversion::checkSpacing {1e-6 1.5e-6 40e-6} 1e-6}]
+} -result {1 1}
+
 test conversion-steady-1 {frequency after the settling edges} -body {
     near [conversion::steadyFrequency {0 1e-6 3e-5 6e-5 9e-5} 2] [expr {2 / 6e-5}]
 } -result 1

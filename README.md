@@ -1,0 +1,110 @@
+# diorite-thermo
+
+diorite-thermo is a trimmed on-die temperature sensor macro for SKY130 (sky130A, 1.8 V
+devices), made for an industrial motor-controller chip. It reads absolute temperature as a
+pulse count, and after a two-point trim it is meant to read within ±1.5 °C from −20 to
+100 °C. The sensing principle is the subthreshold translinear loop of "A smart temperature
+sensor LSI using the subthreshold characteristics of MOSFETs" (sections 2 and 3), with the
+paper's off-chip resistor replaced by a trimmed poly ladder on the chip.
+
+This is the first cut on transistors. Every analog block is a hand-written SPICE subcircuit
+on the kit's devices, the logic is SystemVerilog, and the whole circuit converts in ngspice
+at every corner with the logic in the loop. Nothing is drawn in layout yet.
+
+## How it works
+
+```
+ IREF ──► thermo_ladder ──128 taps──► thermo_tapmux ◄── TRIM[6:0]
+              │ VG1                        │ VG2
+              ▼                            ▼
+          thermo_core   MD, MB1/MB2 with ROT swap, loop M1..M6, cascoded mirrors ◄── ROT
+              │ I_OUT, bias sinks
+              ▼
+ VREFC ─► thermo_divider ─VL─► thermo_comparator_vl ─SET_N──┐
+    └──────────────VH────────► thermo_comparator_vh ─RESET_N─┴► thermo_latch ─CHG/DSC─► thermo_integrator ◄─► thermo_ota
+                                        ▲                            │ DIR                   │ VINT
+                                        └────────────── VINT ────────┼───────────────────────┘
+ CLK, RST_N, TRIM, OFFSET[11:0] ─────────────────────────────────────┴► thermo_ctrl ─► DOUT[12:0], VALID, ROT
+```
+
+The 100 nA reference runs down the ladder into the diode MD, so the selected tap sits a small
+voltage ΔV (8 mV at code 76) above MD's gate. The gate pair MB1/MB2 turns ΔV into two
+currents whose ratio is exp(ΔV/nU_T), and six weak-inversion devices combine them into
+I_OUT = I5/(2 sinh(ΔV/nU_T)), close to I5·nkT/(2qΔV). With ΔV = I_REF·R the result is
+proportional to absolute temperature and, to first order, free of I0, VTH and I_REF.
+
+The integrator charges a 4.58 pF MIM capacitor with a copy of I_OUT until VINT reaches VH
+(VREFC, 0.8 V), then discharges it to VL (0.4 V). Source and sink copies always conduct, and
+the latch only steers them between VINT and an idle node that the OTA holds at VINT. DIR, the
+latch output, toggles twice a period, so the logic counts both of its edges over a window of
+20,000 clocks (20 ms at 1 MHz), which gives about 4 counts per kelvin after trim. ROT swaps
+MB1 with MB2 halfway through each window, so their offset cancels to first order.
+
+### Pins
+
+| Pin | Direction | Value | Use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.8 V (1.62 to 1.98 V) | every block |
+| IREF | input | 100 nA into the pin | ladder current and every bias |
+| VREFC | input | 0.8 V | upper threshold; the divider makes VL |
+| CLK | input | 1 MHz | logic |
+| RST_N | input | active low, held at least 500 µs after VDD | logic reset, latch set, integrator parked at VL |
+| TRIM[6:0] | input | design centre 76 | gain trim, a higher code gives a higher gain |
+| OFFSET[11:0] | input | near 1093 after trim | subtracted from the count |
+| DOUT[12:0] | output | two's complement | count − OFFSET, zero out of reset |
+| VALID | output | one clock high | a new DOUT |
+
+The logic does not report the first window after reset or after a change of TRIM. When the
+curvature correction is added, it will be bypassed while OFFSET is 0, so that DOUT then
+carries the raw count that the trim procedure reads.
+
+## Results
+
+Every figure below comes from the schematic netlists (with junction areas and estimated
+wire loads), simulated in ngspice by `signoff run signoff/thermo.toml` on 2026-12-23, the
+CI run of this version. No figure comes from an extracted layout or from the model yet. The
+rows are the specification's. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −20 °C,
+resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 °C, low).
+
+RESULTS_TABLE
+
+Rows whose part comes later (the converter model and its agreement, the trim error, the
+logic bench, the reset test and the OpenROAD flow) are not measured, and stand with every
+unmet row on `signoff/pending`, which CI prints.
+
+## Running it
+
+The project needs these tools on PATH: `signoff` (the sign-off command; its last line is the
+verdict, and only SIGNOFF PASS is signed off), ngspice 45 with XSPICE and d_cosim, Verilator,
+Yosys, Icarus Verilog, and tclsh 8.6 with tcllib. The sky130A kit must be under `$PDK_ROOT`.
+
+The main job is one whole-circuit conversion at tt, with the logic in d_cosim over a
+250-clock window. It prints the logic's count and the pulse frequency:
+
+    make convert
+
+The tests of the project's own measurement code and logic, ending with a line
+"N passed, N failed":
+
+    make test
+
+`make all` builds the Verilator libraries for d_cosim and the gate-level netlist of the logic
+on sky130_fd_sc_hd. One bench at one corner, while designing:
+
+    signoff sim signoff/thermo.toml core --corner tt
+
+`.ci/run` installs what it needs, builds everything, runs the tests and then
+`signoff run signoff/thermo.toml`. CI_TIME
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit per block, and thermo_analog, the analog top that the benches include |
+| rtl/ | thermo_ctrl and its d_cosim wrapper |
+| synth/ | the Yosys script for the gate-level netlist |
+| benches/ | ngspice decks, one per bench, and their shared drivers in benches/lib |
+| tcl/ | the benches' measurement scripts and the make targets' scripts |
+| tests/ | tcltest cases, their inputs in tests/cases, planted faults in tests/faults |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| doc/ | the design review table and a note on each design failure met |
