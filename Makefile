@@ -33,11 +33,11 @@ $(GATES): build/synth/thermo_ctrl.json tcl/make/gates.tcl
 # The generated block netlists, rebuilt for comparison with the committed ones
 netlists: $(NETLISTS)
 
-build/gen/thermo_ladder.spice: spice/thermo_ladder_taps.txt tcl/gen/ladder.tcl
+build/gen/thermo_ladder.spice: spice/thermo_ladder_taps.txt tcl/gen/ladder.tcl tcl/gen/netlist.tcl
 	@mkdir -p build/gen
 	$(TCLSH) tcl/gen/ladder.tcl $< $@
 
-build/gen/thermo_tapmux.spice: tcl/gen/tapmux.tcl
+build/gen/thermo_tapmux.spice: tcl/gen/tapmux.tcl tcl/gen/netlist.tcl
 	@mkdir -p build/gen
 	$(TCLSH) tcl/gen/tapmux.tcl $@
 

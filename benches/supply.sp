@@ -38,9 +38,10 @@ xanalog_high vdd_high 0 iref_high vrefc_high rst_n_high rot_high
 xload_low dir_low 0 0 vdd_low vdd_low dir_low_buffered sky130_fd_sc_hd__buf_1
 xload_high dir_high 0 0 vdd_high vdd_high dir_high_buffered sky130_fd_sc_hd__buf_1
 
-* 20 ns steps hold the period to 0.03%; 1 C is 0.27% at 100 C
+* 1 C is 0.27% at 100 C. With 20 ns steps and reltol = 1e-4 the shift reads
+* 0.62 C at tt against 0.61 C with 10 ns steps; default reltol read 0.36 C.
 * xmu below 0.5 damps the trapezoidal ringing that flipped the latch
-.options klu xmu=0.45
+.options klu xmu=0.45 reltol=1e-4
 .tran 20n {stop_time}
 
 .control

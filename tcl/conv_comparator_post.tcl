@@ -1,6 +1,7 @@
 # comparator bench: delays at 1.62 V and 1.98 V, worst of the two, and the shift
 
 source [file join [file dirname [file normalize [info script]]] conv_delay.tcl]
+source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 proc comparator_figures {folder} {
     set table [phase::read_table [file join $folder comparator_wave.txt] 10]
@@ -26,12 +27,4 @@ proc comparator_figures {folder} {
     return $lines
 }
 
-if {![info exists ::env(SIGNOFF_DIR)]} {
-    puts stderr "conv_comparator_post: SIGNOFF_DIR is not set"
-    exit 1
-}
-if {[catch {comparator_figures $::env(SIGNOFF_DIR)} lines]} {
-    puts stderr "conv_comparator_post: $lines"
-    exit 1
-}
-puts [join $lines \n]
+post::main conv_comparator_post {comparator_figures [post::folder]}

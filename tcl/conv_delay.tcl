@@ -15,17 +15,9 @@ proc conv::crossing {times values level direction {start -inf}} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         error "need two or more samples of time and value"
     }
-    for {set k 1} {$k < [llength $times]} {incr k} {
-        set t1 [lindex $times $k]
-        if {$t1 < $start} continue
-        set v0 [expr {[lindex $values $k-1] - $level}]
-        set v1 [expr {[lindex $values $k] - $level}]
-        if {$direction eq "rise" ? ($v0 < 0 && $v1 >= 0) : ($v0 > 0 && $v1 <= 0)} {
-            set t0 [lindex $times $k-1]
-            set t [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
-            if {$t >= $start} {
-                return $t
-            }
+    foreach time [wave::cross $times $values $level $direction] {
+        if {$time >= $start} {
+            return $time
         }
     }
     error "no $direction through $level after $start"

@@ -3,6 +3,7 @@
 # usage: tclsh tcl/conversion_post.tcl whole|supply|startup|spread|current
 
 source [file join [file dirname [info script]] conversion.tcl]
+source [file join [file dirname [info script]] post.tcl]
 
 set clockPeriod 1e-6
 set windowCycles 250
@@ -11,10 +12,7 @@ set latencyCycles 3
 set minimumEdges 6
 
 proc runFile {name} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set"
-    }
-    return [file join $::env(SIGNOFF_DIR) $name]
+    return [file join [post::folder] $name]
 }
 
 proc threshold {} {
@@ -57,11 +55,11 @@ proc whole {} {
     set counts [lmap t $valids {wordAt $data dout 13 [expr {$t + 0.5 * $::clockPeriod}] $level}]
     set window [expr {$::windowCycles * $::clockPeriod}]
     set errors [conversion::countErrors $edges $valids $counts $window [expr {$::latencyCycles * $::clockPeriod}] $::minimumEdges]
+    set lines {}
     foreach error $errors count $counts {
-        puts "count_error = $error"
-        puts "count = $count"
-        puts "freq_hz = [expr {0.5 * $count / $window}]"
+        lappend lines "count_error = $error" "count = $count" "freq_hz = [expr {0.5 * $count / $window}]"
     }
+    return $lines
 }
 
 proc supply {} {
@@ -72,9 +70,8 @@ proc supply {} {
     }
     set low [expr {([lindex $low 0] + [lindex $low 1]) / 2.0}]
     set high [expr {([lindex $high 0] + [lindex $high 1]) / 2.0}]
-    puts "freq_low_hz = $low"
-    puts "freq_high_hz = $high"
-    puts "shift_c = [conversion::shiftCelsius $low $high $::env(SIGNOFF_TEMP)]"
+    return [list "freq_low_hz = $low" "freq_high_hz = $high" \
+        "shift_c = [conversion::shiftCelsius $low $high $::env(SIGNOFF_TEMP)]"]
 }
 
 proc startup {} {
@@ -87,23 +84,25 @@ proc startup {} {
     set edges [edgesOf $data v(dir) $level]
     conversion::checkSpacing $edges 1e-6
     set delay [conversion::toggleDelay $edges $release 2]
-    puts "first_toggle_us = [expr {$delay * 1e6}]"
+    return [list "first_toggle_us = [expr {$delay * 1e6}]"]
 }
 
 proc spread {} {
     set level [threshold]
+    set lines {}
     foreach temperature {22 32} {
         set sum 0.0
         foreach state {0 1} {
             set data [wave::read [runFile spread_${temperature}_$state.txt] {v(dir)}]
             set frequency [conversion::steadyFrequency [risingEdges $data v(dir) $level] 0]
-            puts "freq_${temperature}_${state}_hz = $frequency"
+            lappend lines "freq_${temperature}_${state}_hz = $frequency"
             set sum [expr {$sum + $frequency}]
         }
         set mean($temperature) [expr {$sum / 2.0}]
     }
-    puts "slope_hz_per_k = [expr {($mean(32) - $mean(22)) / 10.0}]"
-    puts "slope_error_pct = [conversion::slopeErrorPercent 22 $mean(22) 32 $mean(32) 100.0]"
+    lappend lines "slope_hz_per_k = [expr {($mean(32) - $mean(22)) / 10.0}]"
+    lappend lines "slope_error_pct = [conversion::slopeErrorPercent 22 $mean(22) 32 $mean(32) 100.0]"
+    return $lines
 }
 
 proc current {} {
@@ -112,7 +111,7 @@ proc current {} {
     set rising [risingEdges $data v(dir) $level]
     # ngspice's source current flows into the positive node
     set mean [conversion::meanOverPeriods [dict get $data time] [wave::column $data i(vdd)] $rising 1]
-    puts "idd_ua = [expr {-$mean * 1e6}]"
+    return [list "idd_ua = [expr {-$mean * 1e6}]"]
 }
 
 set bench [lindex $argv 0]
@@ -120,7 +119,4 @@ if {$bench ni {whole supply startup spread current}} {
     puts stderr "usage: conversion_post.tcl whole|supply|startup|spread|current"
     exit 2
 }
-if {[catch {$bench} message]} {
-    puts stderr "$bench: $message"
-    exit 1
-}
+post::main $bench $bench

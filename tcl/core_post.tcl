@@ -3,12 +3,10 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here linefit.tcl]
+source [file join $here post.tcl]
 
-if {[catch {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set rows [linefit::readTable [file join $::env(SIGNOFF_DIR) core.txt] 4]
+post::main core_post {
+    set rows [linefit::readTable [file join [post::folder] core.txt] 4]
 
     # Drop the sweep's scale column
     set triples {}
@@ -22,10 +20,5 @@ if {[catch {
             error "current $current is not positive"
         }
     }
-    set nonlinearity [linefit::nonlinearity $temperatures $currents]
-} message]} {
-    puts stderr "core_post: $message"
-    exit 1
+    list [format "nonlinearity_c = %.4f" [linefit::nonlinearity $temperatures $currents]]
 }
-
-puts [format "nonlinearity_c = %.4f" $nonlinearity]

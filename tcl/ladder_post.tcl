@@ -3,12 +3,10 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here linefit.tcl]
+source [file join $here post.tcl]
 
-if {[catch {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set rows [linefit::readTable [file join $::env(SIGNOFF_DIR) ladder.txt] 5]
+post::main ladder_post {
+    set rows [linefit::readTable [file join [post::folder] ladder.txt] 5]
 
     # Columns: scale, temperature, then R at codes 0, 76 and 127
     set temperatures {}
@@ -29,10 +27,5 @@ if {[catch {
         }
         lappend coefficients [expr {1e6 * [linefit::tempco $temperatures $resistances 27.0]}]
     }
-    set worst [linefit::worst $coefficients]
-} message]} {
-    puts stderr "ladder_post: $message"
-    exit 1
+    list [format "tc1_ppm = %.2f" [linefit::worst $coefficients]]
 }
-
-puts [format "tc1_ppm = %.2f" $worst]

@@ -1,5 +1,7 @@
 # Least-squares fits and table reading for the front-end benches
 
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
 namespace eval linefit {
     namespace export readTable rotationMean spans line polyfit nonlinearity tempco worst
 }
@@ -19,16 +21,7 @@ proc linefit::readTable {path columns} {
         incr number
         set line [string trim $line]
         if {$line eq ""} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $columns} {
-            error "$path line $number: [llength $fields] fields, expected $columns"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
-                error "$path line $number: not a number: $field"
-            }
-        }
-        lappend rows $fields
+        lappend rows [wave::fields $path $number $line $columns]
     }
     if {![llength $rows]} {
         error "$path holds no data"

@@ -2,6 +2,7 @@
 # Headroom is the tail device's |VDS| - |VDSAT| at the operating point.
 
 source [file join [file dirname [file normalize [info script]]] phase.tcl]
+source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 proc ota_figures {folder} {
     set tail [phase::read_table [file join $folder ota_tail.txt]]
@@ -17,12 +18,4 @@ proc ota_figures {folder} {
     return $lines
 }
 
-if {![info exists ::env(SIGNOFF_DIR)]} {
-    puts stderr "ota_post: SIGNOFF_DIR is not set"
-    exit 1
-}
-if {[catch {ota_figures $::env(SIGNOFF_DIR)} lines]} {
-    puts stderr "ota_post: $lines"
-    exit 1
-}
-puts [join $lines \n]
+post::main ota_post {ota_figures [post::folder]}

@@ -1,5 +1,7 @@
 # Loop-gain phase margin and tail headroom from ngspice wrdata tables
 
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
 namespace eval phase {
     namespace export read_table column loop margin headroom
 }
@@ -35,17 +37,7 @@ proc phase::read_table {path {minimumRows 1}} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            error "$path line $number: [llength $fields] fields under [llength $names] names"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field]
-                    || [string match -nocase *inf* $field]} {
-                error "$path line $number: '$field' is not a number"
-            }
-        }
-        lappend rows $fields
+        lappend rows [wave::fields $path $number $line [llength $names]]
     }
     return [dict create names $names rows $rows path $path]
 }

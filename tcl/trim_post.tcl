@@ -4,14 +4,12 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here linefit.tcl]
 source [file join $here trimcodes.tcl]
+source [file join $here post.tcl]
 
 set centre 76
 
-if {[catch {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set rows [linefit::readTable [file join $::env(SIGNOFF_DIR) trim.txt] 4]
+post::main trim_post {
+    set rows [linefit::readTable [file join [post::folder] trim.txt] 4]
 
     # Drop the sweep's scale column
     set triples {}
@@ -20,14 +18,7 @@ if {[catch {
     }
     set gains [trimcodes::gains $triples]
 
-    set down [trimcodes::reach $gains 0 $centre]
-    set up [trimcodes::reach $gains end $centre]
-    set step [trimcodes::stepMax $gains]
-} message]} {
-    puts stderr "trim_post: $message"
-    exit 1
+    list [format "reach_down_pct = %.4f" [trimcodes::reach $gains 0 $centre]] \
+        [format "reach_up_pct = %.4f" [trimcodes::reach $gains end $centre]] \
+        [format "step_max_pct = %.4f" [trimcodes::stepMax $gains]]
 }
-
-puts [format "reach_down_pct = %.4f" $down]
-puts [format "reach_up_pct = %.4f" $up]
-puts [format "step_max_pct = %.4f" $step]

@@ -4,6 +4,21 @@ namespace eval wave {
     namespace export read cross column
 }
 
+# The numbers of one line of a table, or an error naming the line. ngspice
+# prints nan and inf where a simulation went wrong, so those fail too.
+proc wave::fields {path number line width} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != $width} {
+        error "$path line $number: [llength $fields] fields where $width were expected"
+    }
+    foreach field $fields {
+        if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
+            error "$path line $number: '$field' is not a number"
+        }
+    }
+    return $fields
+}
+
 # Read a file written with wr_singlescale and wr_vecnames set. Returns a dict
 # of column name to list of numbers, the first column being the scale.
 proc wave::read {path {wanted {}}} {
@@ -27,14 +42,8 @@ proc wave::read {path {wanted {}}} {
     set row 1
     foreach line [lrange $lines 1 end] {
         incr row
-        if {[llength $line] != $width} {
-            error "$path line $row: [llength $line] fields where $width were expected"
-        }
         set index 0
-        foreach field $line {
-            if {![string is double -strict $field]} {
-                error "$path line $row: '$field' is not a number"
-            }
+        foreach field [fields $path $row $line $width] {
             lset columns $index end+1 $field
             incr index
         }

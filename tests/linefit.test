@@ -27,15 +27,15 @@ test linefit-table-empty {an empty file is an error} -body {
 
 test linefit-table-short-row {a row with a column missing is an error} -body {
     linefit::readTable [writeFile "1 2 3 4\n5 6 7\n"] 4
-} -returnCodes error -match glob -result {*line 2: 3 fields, expected 4}
+} -returnCodes error -match glob -result {*line 2: 3 fields where 4 were expected}
 
 test linefit-table-garbled {a field that is not a number is an error} -body {
     linefit::readTable [writeFile "1 2 3 4\n5 6 x7 8\n"] 4
-} -returnCodes error -match glob -result {*not a number: x7}
+} -returnCodes error -match glob -result {*'x7' is not a number}
 
 test linefit-table-nan {nan from a failed simulation is an error} -body {
     linefit::readTable [writeFile "1 2 nan 4\n"] 4
-} -returnCodes error -match glob -result {*not a number: nan}
+} -returnCodes error -match glob -result {*'nan' is not a number}
 
 # Straight line
 

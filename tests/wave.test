@@ -21,6 +21,12 @@ test wave-read-3 {garbled number fails} -body {
     wave::read [file join $cases wave_garbled.txt]
 } -returnCodes error -match glob -result {*is not a number}
 
+test wave-read-6 {nan and inf from a failed run fail} -body {
+    wave::read [makeFile " time  v(dir)\n 0.0  0.0\n 1.0e-6  -nan" wave_nan.txt]
+} -cleanup {
+    removeFile wave_nan.txt
+} -returnCodes error -match glob -result {*'-nan' is not a number}
+
 test wave-read-4 {short row fails} -body {
     wave::read [file join $cases wave_short_row.txt]
 } -returnCodes error -match glob -result {*fields where 2 were expected}

@@ -36,19 +36,7 @@ proc segment {length} {
 set unit [segment 0.5]
 set perMicron [expr {325 / $effectiveWidth * $bodyFactor}]
 
-proc wrapped {first words} {
-    set lines {}
-    set line $first
-    foreach word $words {
-        if {[string length $line] + [string length $word] + 1 > 100} {
-            lappend lines $line
-            set line "+"
-        }
-        append line " " $word
-    }
-    lappend lines $line
-    return [join $lines \n]
-}
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 set out {}
 lappend out "* Tapped res_high_po string, IREF at the top and VG1 at the bottom"

@@ -13,19 +13,7 @@ set switchP "sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 p
 set inverterN "sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42"
 set inverterP "sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26"
 
-proc wrapped {first words} {
-    set lines {}
-    set line $first
-    foreach word $words {
-        if {[string length $line] + [string length $word] + 1 > 100} {
-            lappend lines $line
-            set line "+"
-        }
-        append line " " $word
-    }
-    lappend lines $line
-    return [join $lines \n]
-}
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 set taps {}
 for {set k 0} {$k < 128} {incr k} {
