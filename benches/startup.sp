@@ -35,7 +35,7 @@ xlogic vdd 0 clk rst_n dir trim0 trim1 trim2 trim3 trim4 trim5 trim6
 * xmu below 0.5 damps the trapezoidal ringing that flipped the latch
 .options klu xmu=0.45
 * The operating point at t = 0 has every supply and reference at 0 V
-.tran 100n {stop_time}
+.tran 50n {stop_time}
 
 .control
 set wr_singlescale

@@ -23,7 +23,10 @@ proc ::tcltest::test {name args} {
 }
 namespace eval ::tcltest {namespace export test}
 
-::tcltest::configure -testdir $here -singleproc 1 {*}$argv
+# Scratch files of the tests stay out of the project
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] diorite-tests-[pid]]
+file mkdir $scratch
+::tcltest::configure -testdir $here -tmpdir $scratch -singleproc 1 {*}$argv
 ::tcltest::runAllTests
 
 # Known misses stay listed in tests/misses with their reason, and don't fail the run.
@@ -49,5 +52,6 @@ foreach name $failedNames {
 if {[llength $unlisted]} {
     puts "unlisted failures: [join $unlisted {, }]"
 }
+file delete -force $scratch
 puts "$total(passed) passed, $total(failed) failed"
 exit [expr {[llength $unlisted] > 0 || $total(passed) + $total(failed) == 0}]

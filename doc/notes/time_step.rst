@@ -30,11 +30,15 @@ Fix
 The supply bench, which needs the frequency to a small fraction of 0.27% (1 °C at
 100 °C), runs with 20 ns steps and reltol = 1e-4. At tt it then reads a shift of
 0.62 °C against 0.61 °C with 10 ns steps, where 20 ns at the default reltol read
-0.36 °C and 50 ns with reltol = 1e-4 read 0.96 °C. The spread, whole and current benches run with
-50 ns steps, which is well inside their limits, and the startup bench with 100 ns
-steps, since it reads a time in microseconds. Every transient uses KLU, which was
-17% faster than the default solver with the same result, and sets xmu = 0.45, which
-damps the trapezoidal ringing. On the failing ff_hot sample that removed the chatter at
-50 ns and read 40.16 kHz against 39.91 kHz with 10 ns steps. The latch's Q and QB
-carry a 5 fF wire estimate each in place of 1 fF. The frequency scripts fail where two
-DIR edges lie within 1 µs, so a chattering run gives no figure instead of a wrong one.
+0.36 °C and 50 ns with reltol = 1e-4 read 0.96 °C.
+
+The spread, whole, current and startup benches run with 50 ns steps, which is well
+inside their limits. The startup bench first ran with 100 ns steps, since it reads a
+time in microseconds, but DIR chattered there at tt 47 µs after the release.
+
+Every transient uses KLU, which was 17% faster than the default solver with the same
+result, and sets xmu = 0.45, which damps the trapezoidal ringing. On the failing
+ff_hot sample that removed the chatter at 50 ns and read 40.16 kHz against 39.91 kHz
+with 10 ns steps. The latch's Q and QB carry a 5 fF wire estimate each in place of
+1 fF. The frequency scripts fail where two DIR edges lie within 1 µs, so a chattering
+run gives no figure instead of a wrong one.

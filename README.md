@@ -66,7 +66,28 @@ CI run of this version. No figure comes from an extracted layout or from the mod
 rows are the specification's. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −20 °C,
 resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 °C, low).
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| I_OUT nonlinearity, −20 to 100 °C (core) | ≤ 0.8 °C | 0.279 | 0.215 | 0.366 | met on the schematic; the extracted core is not drawn yet |
+| Ladder first-order coefficient (ladder) | ±200 ppm/K | +225.9 | +227.4 | +222.6 | missed, first recorded attempt |
+| Untrimmed slope, mean ±3σ of 8 samples (spread) | ±30% | −28.9 to +27.5 | −35.6 to −5.4 | −9.2 to +66.1 | missed at ss_cold and ff_hot |
+| Trim reach down at 27 °C (trim) | ≤ −40% | −40.49 | −40.92 | −40.04 | met |
+| Trim reach up at 27 °C (trim) | ≥ +40% | +41.92 | +42.43 | +41.31 | met |
+| Largest trim step at 27 °C (trim) | ≤ 0.7% | 0.690 | 0.697 | 0.682 | met |
+| Supply shift, 1.62 to 1.98 V (supply) | ≤ 1.0 °C | 0.62 | 0.59 | 0.62 | met |
+| OTA phase margin, worse window end (ota) | ≥ 55° | 68.5 | 70.0 | 67.1 | met |
+| Supply current with the logic clocked (current) | ≤ 6 µA | 3.17 | | | met |
+| Logic count against DIR edges (whole) | ±1 count | 0 | 0 | 0 | met (conversion_typical and conversion) |
+| Reset release to second toggle (startup) | ≤ 200 µs | 31.2 | 45.8 | 19.7 | met |
+| VH comparator delay, the project's row (comparator) | ≤ 150 ns | 143.9 | 152.2 | 121.7 | missed at ss_cold |
+| VL comparator delay, the project's row (comparator) | ≤ 150 ns | 140.2 | 165.2 | 41.4 | missed at ss_cold |
+| Comparator delay change over the supply (comparator) | ≤ 5 ns | 1.69 | 3.65 | 2.83 | met |
+
+The untrimmed pulse frequency at code 76 is 30.1 kHz at 22 °C and 31.1 kHz at 32 °C at tt
+(96.3 Hz/K, 3.7% below the 100 Hz/K target). That comes from the spread bench run with no
+mismatch, `signoff sim signoff/thermo.toml spread --corner tt --samples 0`, on the
+schematic. In the CI run the whole-circuit benches count 15, 11 and 24 DIR edges in their
+250 µs window at tt, ss_cold and ff_hot.
 
 Rows whose part comes later (the converter model and its agreement, the trim error, the
 logic bench, the reset test and the OpenROAD flow) are not measured, and stand with every
@@ -94,7 +115,8 @@ on sky130_fd_sc_hd. One bench at one corner, while designing:
     signoff sim signoff/thermo.toml core --corner tt
 
 `.ci/run` installs what it needs, builds everything, runs the tests and then
-`signoff run signoff/thermo.toml`. CI_TIME
+`signoff run signoff/thermo.toml`. It took 17 minutes on 8 cores (74 CPU minutes), of
+which the supply-current bench, a single run of about 15 minutes, sets the length.
 
 ## Layout of the repository
 
