@@ -115,7 +115,7 @@ on sky130_fd_sc_hd. One bench at one corner, while designing:
     signoff sim signoff/thermo.toml core --corner tt
 
 `.ci/run` installs what it needs, builds everything, runs the tests and then
-`signoff run signoff/thermo.toml`. It took 17 minutes on 8 cores (74 CPU minutes), of
+`signoff run signoff/thermo.toml`. It took 16 minutes on 8 cores (76 CPU minutes), of
 which the supply-current bench, a single run of about 15 minutes, sets the length.
 
 ## Layout of the repository
