@@ -76,14 +76,14 @@ xsuk vcn sux VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1
 xdgp1 gp VSS gp VSS sky130_fd_pr__nfet_01v8 w=40 l=20 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xdgp2 gp VSS gp VSS sky130_fd_pr__nfet_01v8 w=40 l=20 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* Cascode bias for the nfet sinks, 46 nA into a narrow 20 um diode
+* Cascode bias for the nfet sinks, the reference copy into a narrow 20 um diode
 xpn1 sn gp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xpn2 sn gp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xpn3 sn gp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xpnc vcn vcp sn VDD sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xncn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ not 0.42 wide: that bin gives no operating point at 0 V and -20 C
 
-* M5 feed, 0.46 of IREF from three pfet units
+* M5 feed, the reference copy (about half of IREF) from three pfet units
 xp5a s5 gp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xp5b s5 gp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xp5c s5 gp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
