@@ -43,9 +43,9 @@ cdout11 dout11 0 5f
 cdout12 dout12 0 5f
 cvalid valid 0 5f
 
+.include lib/transient.sp
 * The kit's flops mis-latch at the default reltol with ns clock edges
-* xmu below 0.5 damps the trapezoidal ringing that flipped the latch
-.options klu xmu=0.45 reltol=1e-4
+.options reltol=1e-4
 .tran 50n {stop_time}
 
 .control

@@ -22,8 +22,7 @@ xanalog vdd 0 iref vrefc rst_n rot trim0 trim1 trim2 trim3 trim4 trim5 trim6 dir
 * The synchronizer's first flop loads DIR
 xdir_load dir 0 0 vdd vdd dir_buffered sky130_fd_sc_hd__buf_1
 
-* xmu below 0.5 damps the trapezoidal ringing that flipped the latch
-.options klu xmu=0.45
+.include lib/transient.sp
 * 50 ns steps read the frequency up to 0.6% high, which the slope hardly sees
 .tran 50n {stop_time}
 

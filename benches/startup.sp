@@ -32,8 +32,7 @@ xlogic vdd 0 clk rst_n dir trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 valid rot
 + thermo_ctrl_cosim
 
-* xmu below 0.5 damps the trapezoidal ringing that flipped the latch
-.options klu xmu=0.45
+.include lib/transient.sp
 * The operating point at t = 0 has every supply and reference at 0 V
 .tran 50n {stop_time}
 

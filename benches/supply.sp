@@ -40,8 +40,8 @@ xload_high dir_high 0 0 vdd_high vdd_high dir_high_buffered sky130_fd_sc_hd__buf
 
 * 1 C is 0.27% at 100 C. With 20 ns steps and reltol = 1e-4 the shift reads
 * 0.62 C at tt against 0.61 C with 10 ns steps; default reltol read 0.36 C.
-* xmu below 0.5 damps the trapezoidal ringing that flipped the latch
-.options klu xmu=0.45 reltol=1e-4
+.include lib/transient.sp
+.options reltol=1e-4
 .tran 20n {stop_time}
 
 .control
