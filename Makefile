@@ -2,15 +2,17 @@
 
 TCLSH ?= tclsh
 YOSYS ?= yosys
+MAGIC ?= magic
 
 CTRL_RTL := rtl/thermo_ctrl.sv rtl/thermo_ctrl_cosim.v
 COSIM := build/cosim/thermo_ctrl.so build/cosim/thermo_ctrl_short.so
 GATES := build/synth/thermo_ctrl_gates.spice
 NETLISTS := build/gen/thermo_ladder.spice build/gen/thermo_tapmux.spice
+LAYOUTS := build/layout/thermo_ladder.gds
 
-.PHONY: all cosim synth netlists test convert clean
+.PHONY: all cosim synth netlists layout extracted image test convert crossings core-mismatch clean
 
-all: cosim synth netlists
+all: cosim synth netlists layout extracted
 
 # Logic for d_cosim, full and short window
 cosim: $(COSIM)
@@ -41,8 +43,38 @@ build/gen/thermo_tapmux.spice: tcl/gen/tapmux.tcl tcl/gen/netlist.tcl
 	@mkdir -p build/gen
 	$(TCLSH) tcl/gen/tapmux.tcl $@
 
+# Drawn blocks, from their committed schematics
+layout: $(LAYOUTS)
+
+build/layout/thermo_ladder.gds: spice/thermo_ladder.spice layout/thermo_ladder.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/thermo_ladder.tcl </dev/null
+
+# The ladder as the transient benches simulate it: Magic's extraction with
+# its coupling capacitors split to ground
+extracted: build/extracted/thermo_ladder_grounded.spice
+
+build/extracted/thermo_ladder.spice: build/layout/thermo_ladder.gds spice/thermo_ladder.spice signoff/ladder.toml
+	signoff extract signoff/ladder.toml thermo_ladder
+
+build/extracted/thermo_ladder_grounded.spice: build/extracted/thermo_ladder.spice tcl/make/ground_couplings.tcl
+	$(TCLSH) tcl/make/ground_couplings.tcl $< $@ VSS
+
+# The README's picture of the ladder
+image: doc/img/thermo_ladder.png
+
+doc/img/thermo_ladder.png: build/layout/thermo_ladder.gds tcl/make/layout_image.tcl
+	$(TCLSH) tcl/make/layout_image.tcl $< $@
+
 test:
 	$(TCLSH) tests/all.tcl
+
+# Each block's shortest bench at the crossings of the corners (outside CI)
+crossings: all
+	$(TCLSH) tcl/make/crossings.tcl
+
+# Core-only mismatch, 16 fixed seeds at tt; CORE= runs another core netlist
+core-mismatch:
+	$(TCLSH) tcl/make/core_mismatch.tcl $(CORE)
 
 # Whole-circuit conversion at tt, logic in d_cosim
 convert: cosim

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Ladder tc1 at the lowest, centre and highest codes, worst of the three
+# Ladder tc1 at the lowest, centre and highest codes, worst of the three, and
+# the resistance to code 76 at 27 C
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here linefit.tcl]
@@ -16,6 +17,7 @@ post::main ladder_post {
     linefit::spans $temperatures -20 100 13
 
     set coefficients {}
+    set centre 0.0
     foreach column {2 3 4} {
         set resistances {}
         foreach row $rows {
@@ -26,6 +28,10 @@ post::main ladder_post {
             lappend resistances $resistance
         }
         lappend coefficients [expr {1e6 * [linefit::tempco $temperatures $resistances 27.0]}]
+        if {$column == 3} {
+            set centre [lindex [linefit::polyfit $temperatures $resistances 2 27.0] 0]
+        }
     }
-    list [format "tc1_ppm = %.2f" [linefit::worst $coefficients]]
+    list [format "tc1_ppm = %.2f" [linefit::worst $coefficients]] \
+        [format "r76_kohm = %.3f" [expr {$centre / 1000.0}]]
 }

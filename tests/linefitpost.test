@@ -55,17 +55,18 @@ test linefitpost-core-unset {no SIGNOFF_DIR fails} -body {
     list $code [figures $output]
 } -result {1 {}}
 
-# Ladder: codes at 150, -250 and 220 ppm/K, then -220, 100 and 250
+# Ladder: codes at 150, -250 and 220 ppm/K, then -220, 100 and 250, with
+# 80 kOhm to code 76 at 27 C in both
 
 test linefitpost-ladder-negative {the worst is negative and in the middle} -body {
     lassign [post ladder_post.tcl [file join $cases front_ladder_good]] code output
     list $code [figures $output]
-} -result {0 {{tc1_ppm = -250.00}}}
+} -result {0 {{tc1_ppm = -250.00} {r76_kohm = 80.000}}}
 
 test linefitpost-ladder-positive {the worst is positive and last} -body {
     lassign [post ladder_post.tcl [file join $cases front_ladder_order]] code output
     list $code [figures $output]
-} -result {0 {{tc1_ppm = 250.00}}}
+} -result {0 {{tc1_ppm = 250.00} {r76_kohm = 80.000}}}
 
 test linefitpost-ladder-garbled {nan in a resistance fails} -body {
     lassign [post ladder_post.tcl [file join $cases front_ladder_garbled]] code output
