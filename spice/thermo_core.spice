@@ -3,9 +3,10 @@
 .subckt thermo_core VDD VSS VG1 VG2 ROT IOUT IB_OTA IB_CMPH IB_CMPL IB_INT
 
 * Sizes: every device that IREF or the loop scales from is a 40/20 nfet
-* unit, in weak inversion up to ff_hot and 800 um2 for matching. Mirror
-* pfets are 10/20 for matching at 50 nA, cascodes short and wide for
-* headroom, switches 0.5 um long to keep them from leaking when hot.
+* unit, in weak inversion up to ff_hot and 800 um2 for matching. The I_D1
+* and I_D2 mirror pfets and the subtracting nfet mirror are two 20/20 units
+* in series, because what ROT leaves of their offset goes as its square. Cascodes are short and
+* wide for headroom, switches 0.5 um long to keep them from leaking when hot.
 
 * Reference diode, two units
 xmd1 VG1 VG1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 as=11.6 ad=11.6 ps=80.58 pd=80.58
@@ -90,30 +91,67 @@ xp5c s5 gp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=2
 xp5k e vcp s5 VDD sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * I_D1 mirror: input, then M1, the sum and the subtracted copy
-xp1i s1i g1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xp1ic g1 vcp s1i VDD sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xp1a s1a g1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* The input and the subtracted copy trade places with ROT at their cascode
+* drains, so one half window has the pair's offset with each sign.
+xp1ia s1im g1 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xp1ib s1i g1 s1im VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xp1ic h1i vcp s1i VDD sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xp1aa s1am g1 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xp1ab s1a g1 s1am VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xp1ac a vcp s1a VDD sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xp1s s1s g1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xp1sa s1sm g1 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xp1sb s1s g1 s1sm VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xp1sc f4 vcp s1s VDD sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xp1d s1d g1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xp1dc nd vcp s1d VDD sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xp1da s1dm g1 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xp1db s1d g1 s1dm VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xp1dc h1d vcp s1d VDD sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xs1in h1i rotb g1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xs1ip h1i ROT g1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xs1iswn h1i ROT nd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xs1iswp h1i rotb nd VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xs1dn h1d rotb nd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xs1dp h1d ROT nd VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xs1dswn h1d ROT g1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xs1dswp h1d rotb g1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * I_D2 mirror: input, then M3, the sum and the difference
-xp2i s2i g2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xp2ic g2 vcp s2i VDD sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xp2c s2c g2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* The input and the copy into f2 trade places with ROT, as in the I_D1 mirror.
+xp2ia s2im g2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xp2ib s2i g2 s2im VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xp2ic h2i vcp s2i VDD sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xp2ca s2cm g2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xp2cb s2c g2 s2cm VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xp2cc c vcp s2c VDD sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xp2s s2s g2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xp2sa s2sm g2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xp2sb s2s g2 s2sm VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xp2sc f4 vcp s2s VDD sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xp2d s2d g2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xp2dc f2 vcp s2d VDD sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xp2da s2dm g2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xp2db s2d g2 s2dm VDD sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xp2dc h2d vcp s2d VDD sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xs2in h2i rotb g2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xs2ip h2i ROT g2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xs2iswn h2i ROT f2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xs2iswp h2i rotb f2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xs2dn h2d rotb f2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xs2dp h2d ROT f2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xs2dswn h2d ROT g2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xs2dswp h2d rotb g2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* I_D1 copy subtracted at f2, cascoded nfet mirror
-xndm snd nd VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xndc nd vcn snd VSS sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xnsm sns nd VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xnsc f2 vcn sns VSS sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* I_D1 copy subtracted at f2, cascoded nfet mirror, diode and sink traded by ROT
+xndma sndm nd VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xndmb snd nd sndm VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xndc hnd vcn snd VSS sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xnsma snsm nd VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xnsmb sns nd snsm VSS sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xnsc hns vcn sns VSS sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xsndn hnd rotb nd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsndp hnd ROT nd VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsndswn hnd ROT f2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsndswp hnd rotb f2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsnsn hns rotb f2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsnsp hns ROT f2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsnsswn hns ROT nd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsnsswp hns rotb nd VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * Junction dummy on nd, to leak what the two M2 units leak at f2
 xdnd nd VSS nd VSS sky130_fd_pr__nfet_01v8 w=40 l=20 as=11.6 ad=11.6 ps=80.58 pd=80.58
@@ -161,15 +199,5 @@ xnbl sbl VG1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 as=11.6 ad=11.6 ps=80.58 
 xnblc IB_CMPL vcn sbl VSS sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xnbi sbi VG1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xnbic IB_INT vcn sbi VSS sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-
-* Wire estimates
-cw_vg1 VG1 VSS 5f
-cw_vg2 VG2 VSS 5f
-cw_rot ROT VSS 3f
-cw_iout IOUT VSS 10f
-cw_ib_ota IB_OTA VSS 10f
-cw_ib_cmph IB_CMPH VSS 10f
-cw_ib_cmpl IB_CMPL VSS 10f
-cw_ib_int IB_INT VSS 10f
 
 .ends thermo_core
