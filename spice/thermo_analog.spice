@@ -28,8 +28,8 @@ xintegrator VDD VSS IOUT IB_INT VINT IDLE CHG DSC RST_N VL thermo_integrator
 xota VDD VSS VINT IDLE IDLE IB_OTA thermo_ota
 
 * Window comparators and latch
-xcomparator_vh VDD VSS VINT VREFC IB_CMPH RESET_N thermo_comparator_vh
-xcomparator_vl VDD VSS VINT VL IB_CMPL SET_N thermo_comparator_vl
+xcomparator_vh VDD VSS VINT VREFC IB_CMPH ROT RESET_N thermo_comparator_vh
+xcomparator_vl VDD VSS VINT VL IB_CMPL ROT SET_N thermo_comparator_vl
 xlatch VDD VSS SET_N RESET_N RST_N DIR CHG DSC thermo_latch
 
 * Wire estimates between blocks

@@ -24,14 +24,17 @@ proc conv::crossing {times values level direction {start -inf}} {
 }
 
 # Delay from the input difference crossing zero (in the input's direction) to the
-# active-low output falling through half of its supply. The output must start high,
-# and the first fall counts, so a comparator that trips early gives a negative delay.
-proc conv::delay {times difference direction output supply} {
-    if {[lindex $output 0] <= $supply / 2.0} {
+# active-low output falling through half of its supply, both at or after time
+# start. The output must be high at start, and its first fall counts, so a
+# comparator that trips early gives a negative delay.
+proc conv::delay {times difference direction output supply {start -inf}} {
+    set level [expr {$supply / 2.0}]
+    set first [expr {$start == -Inf ? [lindex $output 0] : [wave::at $times $output $start]}]
+    if {$first <= $level} {
         error "output starts low, so no trip can be timed"
     }
-    set input [conv::crossing $times $difference 0.0 $direction]
-    set trip [conv::crossing $times $output [expr {$supply / 2.0}] fall]
+    set input [conv::crossing $times $difference 0.0 $direction $start]
+    set trip [conv::crossing $times $output $level fall $start]
     return [expr {$trip - $input}]
 }
 

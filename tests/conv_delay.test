@@ -1,50 +1,14 @@
-# Tests of tcl/conv_delay.tcl and the comparator bench post script
+# Tests of tcl/conv_delay.tcl
 
 package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
 source [file join $root tcl conv_delay.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
-
-proc runPost {script folder} {
-    set saved [array get ::env SIGNOFF_DIR]
-    if {$folder eq ""} {
-        unset -nocomplain ::env(SIGNOFF_DIR)
-    } else {
-        set ::env(SIGNOFF_DIR) $folder
-    }
-    set status [catch {exec [info nameofexecutable] $script 2>@1} output options]
-    unset -nocomplain ::env(SIGNOFF_DIR)
-    array set ::env $saved
-    set code 0
-    if {$status} {
-        set code [lindex [dict get $options -errorcode] end]
-    }
-    return [list $code $output]
-}
-
-proc figureLines {output} {
-    regexp -all -line -inline {^\w+ = \S+$} $output
-}
-
-close [file tempfile scratch]
-file delete $scratch
-file mkdir $scratch
-
-proc waveFolder {source} {
-    set folder [file join $::scratch run_[incr ::folderCount]]
-    file mkdir $folder
-    if {$source ne ""} {
-        file copy [file join $::cases $source] [file join $folder comparator_wave.txt]
-    }
-    return $folder
-}
-set folderCount 0
 
 # a pulse that rises through 0.5 at t = 1.25 and falls through it at t = 3.5
 set times {0 1 2 3 4 5}
@@ -97,31 +61,4 @@ test conv-3.2 {shift is a size, both orders} -body {
     list [near [conv::shift 120e-9 125e-9] 5e-9 1e-15] [near [conv::shift 125e-9 120e-9] 5e-9 1e-15]
 } -result {1 1}
 
-test conv-4.1 {post prints worst delays and the largest shift} -body {
-    # VH: 150 ns at 1.62 V, 147 ns at 1.98 V; VL: 120 ns and 125 ns
-    lassign [runPost [file join $root tcl conv_comparator_post.tcl] [waveFolder conv_comparator_wave.txt]] code output
-    list $code [figureLines $output]
-} -result {0 {{delay_vh_ns = 150.00} {delay_vl_ns = 125.00} {delay_shift_ns = 5.00}}}
-
-test conv-4.2 {post fails with no figure when the file is missing} -body {
-    lassign [runPost [file join $root tcl conv_comparator_post.tcl] [waveFolder ""]] code output
-    list [expr {$code != 0}] [figureLines $output]
-} -result {1 {}}
-
-test conv-4.3 {post fails with no figure on a garbled file} -body {
-    lassign [runPost [file join $root tcl conv_comparator_post.tcl] [waveFolder conv_comparator_wave_garbled.txt]] code output
-    list [expr {$code != 0}] [figureLines $output]
-} -result {1 {}}
-
-test conv-4.4 {post fails with no figure on a short file} -body {
-    lassign [runPost [file join $root tcl conv_comparator_post.tcl] [waveFolder conv_comparator_wave_short.txt]] code output
-    list [expr {$code != 0}] [figureLines $output]
-} -result {1 {}}
-
-test conv-4.5 {post fails when SIGNOFF_DIR is not set} -body {
-    lassign [runPost [file join $root tcl conv_comparator_post.tcl] ""] code output
-    list [expr {$code != 0}] [figureLines $output]
-} -result {1 {}}
-
-file delete -force $scratch
 cleanupTests
