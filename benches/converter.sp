@@ -40,8 +40,8 @@ ibint ib_int 0 50n
 * converter
 xint vdd_int 0 iout ib_int vint idle chg dsc rst_n vl thermo_integrator
 xota vdd_ota 0 vint idle idle ib_ota thermo_ota
-xcmph vdd_cmph 0 vint vrefc ib_cmph reset_n thermo_comparator_vh
-xcmpl vdd_cmpl 0 vint vl ib_cmpl set_n thermo_comparator_vl
+xcmph vdd_cmph 0 vint vrefc ib_cmph 0 reset_n thermo_comparator_vh
+xcmpl vdd_cmpl 0 vint vl ib_cmpl 0 set_n thermo_comparator_vl
 xdiv 0 vrefc vl thermo_divider
 xlatch vdd_latch 0 set_n reset_n rst_n dir chg dsc thermo_latch
 

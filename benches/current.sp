@@ -1,22 +1,34 @@
 * current: supply current of the whole circuit, logic as kit cells clocked at 1 MHz
 .include ../spice/thermo_analog.spice
+* The logic as kit cells. Only this include changes for the routed netlist,
+* which must define thermo_ctrl_gates with the same ports.
 .include ../build/synth/thermo_ctrl_gates.spice
 .include lib/pins.sp
+.include lib/transient.sp
+* Every clock edge costs some 40 steps across the flops, which sets this
+* bench's run time. It reads a mean current, not a trip time, so it keeps the
+* trapezoidal rule at the default tolerances, and the clock's 100 ps edges let
+* the kit's flops latch correctly there.
+.options method=trap xmu=0.45 trtol=7 reltol=1e-3
 
 .param vdd=1.8
-.param reset_hold=5u
+.param reset_hold=2u
 .param clock_period=1u
-* The first DIR period after release is measured, with the logic's 33 clocks in it
-.param periods=2.3
-.param period_nominal=32.7u
-.param stop_time={reset_hold + periods*period_nominal}
+.param clock_edge=100p
+.param step=200n
+
+* The current is averaged over the first whole DIR period, about 33 clocks,
+* which starts at the first toggle after release, and the run ends on the
+* counter right after it. The limit holds 2.5 periods.
+.param period_nominal=33u
+.param stop_time={reset_hold + 2.5*period_nominal}
 
 * Only the macro's supply is measured; references and words come from their own sources
 vdd vdd 0 {vdd}
 xrefs iref vrefc bench_refs
 xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 bench_trim code=76 level={vdd}
 xoffset off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 bench_offset code=1093 level={vdd}
-vclock clock_source 0 pulse(0 {vdd} {clock_period/2} 2n 2n {clock_period/2-2n} {clock_period})
+vclock clock_source 0 pulse(0 {vdd} {clock_period/2} {clock_edge} {clock_edge} {clock_period/2-clock_edge} {clock_period})
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 {reset_hold} 0 {reset_hold+10n} {vdd})
 rreset reset_source rst_n 1k
@@ -26,6 +38,7 @@ xlogic vdd 0 clk rst_n dir trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 valid rot
 + thermo_ctrl_gates
+xstop dir period_done bench_period_stop level={vdd/2}
 
 * DOUT and VALID drive the chip's register inputs
 cdout0 dout0 0 5f
@@ -43,15 +56,13 @@ cdout11 dout11 0 5f
 cdout12 dout12 0 5f
 cvalid valid 0 5f
 
-.include lib/transient.sp
-* The kit's flops mis-latch at the default reltol with ns clock edges
-.options reltol=1e-4
-.tran 50n {stop_time}
+.tran {step} {stop_time}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(dir) i(vdd)
+save v(dir) i(vdd) v(period_done)
+stop when v(period_done) > 0.5
 run
 wrdata current.txt v(dir) i(vdd)
 .endc

@@ -1,19 +1,26 @@
-* spread: untrimmed pulse-frequency slope at 22 and 32 C, both ROT states, no logic
+* spread: untrimmed pulse-frequency slope at 27 C from 7 and 47 C, both ROT states, no logic
 .include ../spice/thermo_analog.spice
 .include lib/pins.sp
+.include lib/transient.sp
 
 .param vdd=1.8
-.param reset_hold=5u
-.param rot_state=0
-* Four periods of the nominal 30.6 kHz, two of them whole at the slowest corner
-.param periods=4
-.param period_nominal=32.7u
-.param stop_time={reset_hold + periods*period_nominal}
+.param trim_code=76
+.param reset_hold=2u
+.param step=25n
+
+* Each point ends on the period counter. The limits hold 2.5 periods of
+* ss_cold at code 76, the slowest corner, so a slow sample still has its
+* whole period and a dead converter fails on too few edges.
+.param period_cold_7=43.6u
+.param period_cold_47=38.4u
+.csparam tran_step={step}
+.csparam limit_7={reset_hold + 2.5*period_cold_7}
+.csparam limit_47={reset_hold + 2.5*period_cold_47}
 
 vdd vdd 0 {vdd}
 xrefs iref vrefc bench_refs
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 bench_trim code=76 level={vdd}
-vrot rot_source 0 {rot_state*vdd}
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 bench_trim code={trim_code} level={vdd}
+vrot rot_source 0 0
 rrot rot_source rot 1k
 vreset reset_source 0 pwl(0 0 {reset_hold} 0 {reset_hold+10n} {vdd})
 rreset reset_source rst_n 1k
@@ -21,39 +28,30 @@ rreset reset_source rst_n 1k
 xanalog vdd 0 iref vrefc rst_n rot trim0 trim1 trim2 trim3 trim4 trim5 trim6 dir thermo_analog
 * The synchronizer's first flop loads DIR
 xdir_load dir 0 0 vdd vdd dir_buffered sky130_fd_sc_hd__buf_1
-
-.include lib/transient.sp
-* 50 ns steps read the frequency up to 0.6% high, which the slope hardly sees
-.tran 50n {stop_time}
+xstop dir period_done bench_period_stop level={vdd/2}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(dir)
+save v(dir) v(period_done)
+stop when v(period_done) > 0.5
+let high_vector = @vdd[dc]
+set rot_high = "$&high_vector"
 
-* reset brings back the corner's temperature, so each run sets its own after it
-alterparam rot_state=0
-reset
-option temp=22
-run
-wrdata spread_22_0.txt v(dir)
+* ROT and temperature change without a reset, so each point costs only its
+* operating point and one and a half periods
+option temp=7
+tran $&tran_step $&limit_7
+wrdata spread_7_0.txt v(dir)
+alter vrot dc = $rot_high
+tran $&tran_step $&limit_7
+wrdata spread_7_1.txt v(dir)
 
-alterparam rot_state=1
-reset
-option temp=22
-run
-wrdata spread_22_1.txt v(dir)
-
-alterparam rot_state=0
-reset
-option temp=32
-run
-wrdata spread_32_0.txt v(dir)
-
-alterparam rot_state=1
-reset
-option temp=32
-run
-wrdata spread_32_1.txt v(dir)
+option temp=47
+tran $&tran_step $&limit_47
+wrdata spread_47_1.txt v(dir)
+alter vrot dc = 0
+tran $&tran_step $&limit_47
+wrdata spread_47_0.txt v(dir)
 .endc
 .end

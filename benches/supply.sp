@@ -1,62 +1,73 @@
-* supply: the whole analog part at both ends of the supply range, side by side
+* supply: the whole analog part at 1.62 and 1.98 V, and its slope from 5 C either side of the corner
 .include ../spice/thermo_analog.spice
 .include lib/pins.sp
+.include lib/transient.sp
 
+* The corner's own supply is not used: each half of the run sets its own.
 .param vdd=1.8
-.param vdd_low=1.62
-.param vdd_high=1.98
-.param reset_hold=5u
-.param rot_state=0
-* Four periods of the nominal 30.6 kHz, two of them whole at the slowest corner
-.param periods=4
-.param period_nominal=32.7u
-.param stop_time={reset_hold + periods*period_nominal}
+.param supply=1.62
+.param reset_hold=2u
+.param step=25n
 
-vlow vdd_low 0 {vdd_low}
-vhigh vdd_high 0 {vdd_high}
-xrefs_low iref_low vrefc_low bench_refs
-xrefs_high iref_high vrefc_high bench_refs
-xtrim_low trim_low0 trim_low1 trim_low2 trim_low3 trim_low4 trim_low5 trim_low6 bench_trim code=76 level={vdd_low}
-xtrim_high trim_high0 trim_high1 trim_high2 trim_high3 trim_high4 trim_high5 trim_high6 bench_trim code=76 level={vdd_high}
+* Each point ends on the period counter. The limit holds 2.5 periods of
+* ss_cold at -25 C, the slowest point.
+.param period_cold=50u
+.csparam tran_step={step}
+.csparam limit={reset_hold + 2.5*period_cold}
+
+vsupply supply 0 {supply}
+xrefs iref vrefc bench_refs
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 bench_trim code=76 level={supply}
 
 * ROT and reset as the logic drives them, through real source impedances
-vrot_low rot_source_low 0 {rot_state*vdd_low}
-rrot_low rot_source_low rot_low 1k
-vrot_high rot_source_high 0 {rot_state*vdd_high}
-rrot_high rot_source_high rot_high 1k
-vreset_low reset_source_low 0 pwl(0 0 {reset_hold} 0 {reset_hold+10n} {vdd_low})
-rreset_low reset_source_low rst_n_low 1k
-vreset_high reset_source_high 0 pwl(0 0 {reset_hold} 0 {reset_hold+10n} {vdd_high})
-rreset_high reset_source_high rst_n_high 1k
+vrot rot_source 0 0
+rrot rot_source rot 1k
+vreset reset_source 0 pwl(0 0 {reset_hold} 0 {reset_hold+10n} {supply})
+rreset reset_source rst_n 1k
 
-xanalog_low vdd_low 0 iref_low vrefc_low rst_n_low rot_low
-+ trim_low0 trim_low1 trim_low2 trim_low3 trim_low4 trim_low5 trim_low6 dir_low thermo_analog
-xanalog_high vdd_high 0 iref_high vrefc_high rst_n_high rot_high
-+ trim_high0 trim_high1 trim_high2 trim_high3 trim_high4 trim_high5 trim_high6 dir_high thermo_analog
-
+xanalog supply 0 iref vrefc rst_n rot trim0 trim1 trim2 trim3 trim4 trim5 trim6 dir thermo_analog
 * The synchronizer's first flop loads DIR
-xload_low dir_low 0 0 vdd_low vdd_low dir_low_buffered sky130_fd_sc_hd__buf_1
-xload_high dir_high 0 0 vdd_high vdd_high dir_high_buffered sky130_fd_sc_hd__buf_1
+xdir_load dir 0 0 supply supply dir_buffered sky130_fd_sc_hd__buf_1
+xstop dir period_done bench_period_stop level={supply/2}
 
-* 1 C is 0.27% at 100 C. With 20 ns steps and reltol = 1e-4 the shift reads
-* 0.62 C at tt against 0.61 C with 10 ns steps; default reltol read 0.36 C.
-.include lib/transient.sp
-.options reltol=1e-4
-.tran 20n {stop_time}
+* The corner's temperature, for the control block
+btemperature corner_temperature 0 v={temper}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(dir_low) v(dir_high)
+save v(dir) v(period_done) v(corner_temperature)
+stop when v(period_done) > 0.5
 
-alterparam rot_state=0
-reset
-run
-wrdata supply_0.txt v(dir_low) v(dir_high)
+* 1.62 V at the corner's temperature
+tran $&tran_step $&limit
+wrdata supply_low_0.txt v(dir)
+alter vrot dc = 1.62
+tran $&tran_step $&limit
+wrdata supply_low_1.txt v(dir)
 
-alterparam rot_state=1
+* Shell variables, because vectors stay behind in the plot that made them
+let minus_vector = v(corner_temperature)[0] - 5
+let plus_vector = v(corner_temperature)[0] + 5
+set minus = "$&minus_vector"
+set plus = "$&plus_vector"
+
+* 1.98 V, after a reset that brings back the corner's temperature
+alterparam supply=1.98
 reset
-run
-wrdata supply_1.txt v(dir_low) v(dir_high)
+alter vrot dc = 1.98
+tran $&tran_step $&limit
+wrdata supply_high_1.txt v(dir)
+alter vrot dc = 0
+tran $&tran_step $&limit
+wrdata supply_high_0.txt v(dir)
+
+* The slope df/dT, from 5 C either side
+option temp=$plus
+tran $&tran_step $&limit
+wrdata supply_high_plus_0.txt v(dir)
+option temp=$minus
+tran $&tran_step $&limit
+wrdata supply_high_minus_0.txt v(dir)
 .endc
 .end

@@ -45,7 +45,7 @@ xrip RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1
 xclamp VINT RST VL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, a few pA off at ff_hot
 
 * integrating capacitor
-xcint VINT VSS sky130_fd_pr__cap_mim_m3_1 w=47.7 l=47.7 $ 4.58 pF, df/dT of 96 Hz/K at tt and 27 C
+xcint VINT VSS sky130_fd_pr__cap_mim_m3_1 w=47.37 l=47.37 $ 4.52 pF, ss_cold and ff_hot slopes even about 100 Hz/K
 
 * wire estimates
 cw_vint VINT VSS 5f

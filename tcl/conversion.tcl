@@ -51,32 +51,49 @@ proc conversion::checkSpacing {edges minimum} {
     return [llength $edges]
 }
 
-# Pulse frequency from rising DIR edges, after dropping the first skip.
-proc conversion::steadyFrequency {risingEdges skip} {
-    set kept [lrange $risingEdges $skip end]
-    if {[llength $kept] < 2} {
-        error "no whole period of DIR after the first $skip"
+# Frequency from exactly count whole periods of DIR. edges holds both
+# directions in time order. The first skip edges are dropped, and a period
+# runs from one edge to the next edge of the same direction, two edges on.
+proc conversion::wholePeriods {edges skip count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "a whole number of periods is needed, not '$count'"
     }
-    return [expr {([llength $kept] - 1) / ([lindex $kept end] - [lindex $kept 0])}]
+    set last [expr {$skip + 2 * $count}]
+    if {[llength $edges] <= $last} {
+        set whole [expr {max(0, ([llength $edges] - $skip - 1) / 2)}]
+        error "only $whole whole DIR periods after the first $skip edges, not $count"
+    }
+    set span [expr {[lindex $edges $last] - [lindex $edges $skip]}]
+    if {$span <= 0} {
+        error "DIR edges are not in time order"
+    }
+    return [expr {$count / $span}]
 }
 
-# Frequency change between two supplies as an equivalent temperature, for a
-# frequency proportional to absolute temperature. Always positive.
-proc conversion::shiftCelsius {frequencyLow frequencyHigh temperature} {
-    if {$frequencyLow <= 0 || $frequencyHigh <= 0} {
-        error "frequencies must be positive"
+# Slope between two temperatures, in the frequency's unit per kelvin.
+proc conversion::slope {temperature1 frequency1 temperature2 frequency2} {
+    if {$temperature2 == $temperature1} {
+        error "equal temperatures"
     }
-    set mean [expr {0.5 * ($frequencyLow + $frequencyHigh)}]
-    return [expr {abs($frequencyHigh - $frequencyLow) / $mean * ($temperature + 273.15)}]
+    return [expr {($frequency2 - $frequency1) / double($temperature2 - $temperature1)}]
 }
 
 # Slope between two temperatures against a target in Hz/K, in percent.
 proc conversion::slopeErrorPercent {temperature1 frequency1 temperature2 frequency2 target} {
-    if {$temperature2 == $temperature1} {
-        error "equal temperatures"
-    }
-    set slope [expr {($frequency2 - $frequency1) / double($temperature2 - $temperature1)}]
+    set slope [slope $temperature1 $frequency1 $temperature2 $frequency2]
     return [expr {100.0 * ($slope / $target - 1.0)}]
+}
+
+# Frequency change between two supplies as an equivalent temperature, from
+# the measured slope df/dT. Always positive.
+proc conversion::shiftCelsius {frequencyLow frequencyHigh slope} {
+    if {$frequencyLow <= 0 || $frequencyHigh <= 0} {
+        error "frequencies must be positive"
+    }
+    if {$slope <= 0} {
+        error "the slope must be positive, not $slope"
+    }
+    return [expr {abs(double($frequencyHigh) - $frequencyLow) / $slope}]
 }
 
 # Time from release to the count-th DIR edge after it, in seconds.
@@ -88,12 +105,28 @@ proc conversion::toggleDelay {edges release count} {
     return [expr {[lindex $after [expr {$count - 1}]] - $release}]
 }
 
-# Mean of a supply current over the last periods whole DIR periods.
-proc conversion::meanOverPeriods {times currents risingEdges periods} {
-    if {[llength $risingEdges] < $periods + 1} {
-        error "only [llength $risingEdges] rising DIR edges, fewer than $periods whole periods"
+# Toggles of a signal in each window that ends at one of ends and lasts
+# window seconds.
+proc conversion::togglesPerWindow {edges ends window} {
+    if {[llength $ends] == 0} {
+        error "no window to look in"
     }
-    set to [lindex $risingEdges end]
-    set from [lindex $risingEdges end-$periods]
-    return [wave::mean $times $currents $from $to]
+    return [lmap end $ends {llength [edgesIn $edges [expr {$end - $window}] $end]}]
+}
+
+# Mean supply current over exactly one DIR period, the first that starts
+# after settle. edges holds both directions in time order. The period must
+# hold at least minimumClocks clocks. Returns the mean and the period.
+proc conversion::meanOverPeriod {times currents edges settle minimumClocks clockPeriod} {
+    set after [edgesIn $edges $settle Inf]
+    if {[llength $after] < 3} {
+        error "no whole DIR period after [expr {$settle * 1e6}] us"
+    }
+    set from [lindex $after 0]
+    set to [lindex $after 2]
+    set clocks [expr {($to - $from) / $clockPeriod}]
+    if {$clocks < $minimumClocks} {
+        error "the DIR period holds [format %.1f $clocks] clocks, fewer than $minimumClocks"
+    }
+    return [list [wave::mean $times $currents $from $to] [expr {$to - $from}]]
 }

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Figures of the whole-circuit benches from their wrdata files
-# usage: tclsh tcl/conversion_post.tcl whole|supply|startup|spread|current
+# usage: tclsh tcl/conversion_post.tcl whole|supply|startup|spread|spread_reach|current
 
 source [file join [file dirname [info script]] conversion.tcl]
 source [file join [file dirname [info script]] post.tcl]
@@ -10,30 +10,53 @@ set windowCycles 250
 # dir through two synchronizer flops and the edge register
 set latencyCycles 3
 set minimumEdges 6
+# DIR edges closer than this are chatter
+set minimumSpacing 1e-6
+
+# Whole periods a frequency is read from, starting at the first DIR edge
+set periods 1
+set spreadTarget 100.0
+set spreadTemperatures {7 47}
+
+# The supply bench reads the slope at its corner's temperature +-5 C
+set supplyStep 5
+
+# The current bench averages one DIR period after this settle
+set currentSettle 10e-6
+set currentClocks 32
 
 proc runFile {name} {
     return [file join [post::folder] $name]
 }
 
-proc threshold {} {
-    if {![info exists ::env(SIGNOFF_VDD)] || ![string is double -strict $::env(SIGNOFF_VDD)]} {
-        error "SIGNOFF_VDD is not set"
+proc environment {name} {
+    if {![info exists ::env($name)] || ![string is double -strict $::env($name)]} {
+        error "$name is not set"
     }
-    return [expr {$::env(SIGNOFF_VDD) / 2.0}]
+    return $::env($name)
+}
+
+proc threshold {} {
+    return [expr {[environment SIGNOFF_VDD] / 2.0}]
 }
 
 proc edgesOf {data column level {direction both}} {
     return [wave::cross [dict get $data time] [wave::column $data $column] $level $direction]
 }
 
-# Rising DIR edges for a frequency, after checking that DIR never chattered
-proc risingEdges {data column level} {
-    conversion::checkSpacing [edgesOf $data $column $level] 1e-6
-    return [edgesOf $data $column $level rise]
+# Both DIR edges, after checking that DIR never chattered
+proc dirEdges {data column level} {
+    set edges [edgesOf $data $column $level]
+    conversion::checkSpacing $edges $::minimumSpacing
+    return $edges
 }
 
-# Two's complement word from bit columns sampled at time t
-proc wordAt {data prefix bits t level} {
+proc frequencyOf {data column level} {
+    return [conversion::wholePeriods [dirEdges $data $column $level] 0 $::periods]
+}
+
+# Unsigned or two's complement word from bit columns sampled at time t
+proc wordAt {data prefix bits t level {signed 1}} {
     set times [dict get $data time]
     set word 0
     for {set bit 0} {$bit < $bits} {incr bit} {
@@ -41,37 +64,79 @@ proc wordAt {data prefix bits t level} {
             incr word [expr {1 << $bit}]
         }
     }
-    if {$word >= (1 << ($bits - 1))} {
+    if {$signed && $word >= (1 << ($bits - 1))} {
         incr word [expr {-(1 << $bits)}]
     }
     return $word
 }
 
+proc wordColumns {prefix bits} {
+    set columns {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend columns "v($prefix$bit)"
+    }
+    return $columns
+}
+
 proc whole {} {
     set level [threshold]
-    set data [wave::read [runFile whole.txt] {v(dir) v(valid) v(dout0) v(dout12)}]
-    set edges [edgesOf $data v(dir) $level]
+    set wanted [list v(dir) v(valid) v(xanalog.xcore.rotb) {*}[wordColumns dout 13] {*}[wordColumns off 12]]
+    set data [wave::read [runFile whole.txt] $wanted]
+    set edges [dirEdges $data v(dir) $level]
     set valids [edgesOf $data v(valid) $level rise]
-    set counts [lmap t $valids {wordAt $data dout 13 [expr {$t + 0.5 * $::clockPeriod}] $level}]
     set window [expr {$::windowCycles * $::clockPeriod}]
-    set errors [conversion::countErrors $edges $valids $counts $window [expr {$::latencyCycles * $::clockPeriod}] $::minimumEdges]
+
+    # DOUT is count - OFFSET, so the count is DOUT plus the OFFSET on the pins
+    set counts {}
     set lines {}
+    foreach t $valids {
+        set sample [expr {$t + 0.5 * $::clockPeriod}]
+        set offset [wordAt $data off 12 $sample $level 0]
+        set dout [wordAt $data dout 13 $sample $level]
+        lappend counts [expr {$dout + $offset}]
+        lappend lines "dout = $dout" "offset = $offset"
+    }
+    set errors [conversion::countErrors $edges $valids $counts $window [expr {$::latencyCycles * $::clockPeriod}] $::minimumEdges]
     foreach error $errors count $counts {
         lappend lines "count_error = $error" "count = $count" "freq_hz = [expr {0.5 * $count / $window}]"
+    }
+
+    # ROT as the core sees it, in the reported window and the one before
+    set rotEdges [edgesOf $data v(xanalog.xcore.rotb) $level]
+    set ends {}
+    foreach t $valids {
+        lappend ends [expr {$t - $window}] $t
+    }
+    foreach toggles [conversion::togglesPerWindow $rotEdges [lsort -real -unique $ends] $window] {
+        lappend lines "rot_toggles = $toggles"
     }
     return $lines
 }
 
 proc supply {} {
-    foreach state {0 1} {
-        set data [wave::read [runFile supply_$state.txt] {v(dir_low) v(dir_high)}]
-        lappend low [conversion::steadyFrequency [risingEdges $data v(dir_low) 0.81] 0]
-        lappend high [conversion::steadyFrequency [risingEdges $data v(dir_high) 0.99] 0]
+    set lines {}
+    foreach side {low high} level {0.81 0.99} {
+        set mean($side) 0.0
+        foreach state {0 1} {
+            set data [wave::read [runFile supply_${side}_$state.txt] {v(dir)}]
+            set frequency [frequencyOf $data v(dir) $level]
+            lappend lines "freq_${side}_${state}_hz = $frequency"
+            set mean($side) [expr {$mean($side) + 0.5 * $frequency}]
+        }
     }
-    set low [expr {([lindex $low 0] + [lindex $low 1]) / 2.0}]
-    set high [expr {([lindex $high 0] + [lindex $high 1]) / 2.0}]
-    return [list "freq_low_hz = $low" "freq_high_hz = $high" \
-        "shift_c = [conversion::shiftCelsius $low $high $::env(SIGNOFF_TEMP)]"]
+
+    # df/dT at 1.98 V, centred on the corner's temperature
+    foreach name {minus plus} {
+        set data [wave::read [runFile supply_high_${name}_0.txt] {v(dir)}]
+        set slopePoint($name) [frequencyOf $data v(dir) 0.99]
+        lappend lines "freq_high_${name}_0_hz = $slopePoint($name)"
+    }
+    set temperature [environment SIGNOFF_TEMP]
+    set slope [conversion::slope [expr {$temperature - $::supplyStep}] $slopePoint(minus) \
+        [expr {$temperature + $::supplyStep}] $slopePoint(plus)]
+    lappend lines "freq_low_hz = $mean(low)" "freq_high_hz = $mean(high)" "slope_hz_per_k = $slope" \
+        "shift_c = [conversion::shiftCelsius $mean(low) $mean(high) $slope]"
+    return $lines
 }
 
 proc startup {} {
@@ -81,42 +146,58 @@ proc startup {} {
     if {$release eq ""} {
         error "RST_N never rose"
     }
-    set edges [edgesOf $data v(dir) $level]
-    conversion::checkSpacing $edges 1e-6
+    set edges [dirEdges $data v(dir) $level]
     set delay [conversion::toggleDelay $edges $release 2]
     return [list "first_toggle_us = [expr {$delay * 1e6}]"]
 }
 
-proc spread {} {
+# Slope from the files PREFIX_T_STATE.txt at both temperatures, each
+# temperature's frequency the mean of both ROT states
+proc slopeFrom {prefix lines} {
+    upvar 1 $lines output
     set level [threshold]
-    set lines {}
-    foreach temperature {22 32} {
-        set sum 0.0
+    foreach temperature $::spreadTemperatures {
+        set mean($temperature) 0.0
         foreach state {0 1} {
-            set data [wave::read [runFile spread_${temperature}_$state.txt] {v(dir)}]
-            set frequency [conversion::steadyFrequency [risingEdges $data v(dir) $level] 0]
-            lappend lines "freq_${temperature}_${state}_hz = $frequency"
-            set sum [expr {$sum + $frequency}]
+            set data [wave::read [runFile ${prefix}_${temperature}_$state.txt] {v(dir)}]
+            set frequency [frequencyOf $data v(dir) $level]
+            lappend output "freq_${prefix}_${temperature}_${state}_hz = $frequency"
+            set mean($temperature) [expr {$mean($temperature) + 0.5 * $frequency}]
         }
-        set mean($temperature) [expr {$sum / 2.0}]
     }
-    lappend lines "slope_hz_per_k = [expr {($mean(32) - $mean(22)) / 10.0}]"
-    lappend lines "slope_error_pct = [conversion::slopeErrorPercent 22 $mean(22) 32 $mean(32) 100.0]"
+    lassign $::spreadTemperatures cold hot
+    return [conversion::slope $cold $mean($cold) $hot $mean($hot)]
+}
+
+proc spread {} {
+    set lines {}
+    set slope [slopeFrom spread lines]
+    lappend lines "slope_hz_per_k = $slope" \
+        "slope_error_pct = [expr {100.0 * ($slope / $::spreadTarget - 1.0)}]"
+    return $lines
+}
+
+proc spread_reach {} {
+    set lines {}
+    foreach code {0 127} {
+        lappend lines "slope_code${code}_hz_per_k = [slopeFrom reach$code lines]"
+    }
     return $lines
 }
 
 proc current {} {
     set level [threshold]
     set data [wave::read [runFile current.txt] {v(dir) i(vdd)}]
-    set rising [risingEdges $data v(dir) $level]
+    set edges [dirEdges $data v(dir) $level]
+    lassign [conversion::meanOverPeriod [dict get $data time] [wave::column $data i(vdd)] \
+        $edges $::currentSettle $::currentClocks $::clockPeriod] mean period
     # ngspice's source current flows into the positive node
-    set mean [conversion::meanOverPeriods [dict get $data time] [wave::column $data i(vdd)] $rising 1]
-    return [list "idd_ua = [expr {-$mean * 1e6}]"]
+    return [list "period_us = [expr {$period * 1e6}]" "idd_ua = [expr {-$mean * 1e6}]"]
 }
 
 set bench [lindex $argv 0]
-if {$bench ni {whole supply startup spread current}} {
-    puts stderr "usage: conversion_post.tcl whole|supply|startup|spread|current"
+if {$bench ni {whole supply startup spread spread_reach current}} {
+    puts stderr "usage: conversion_post.tcl whole|supply|startup|spread|spread_reach|current"
     exit 2
 }
 post::main $bench $bench

@@ -27,7 +27,23 @@ namespace eval ::tcltest {namespace export test}
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] diorite-tests-[pid]]
 file mkdir $scratch
 ::tcltest::configure -testdir $here -tmpdir $scratch -singleproc 1 {*}$argv
-::tcltest::runAllTests
+
+# Each file is sourced here rather than by runAllTests, which prints a file
+# that fails to load and goes on as if it had passed. A file that stops
+# early or runs no test at all fails the run.
+set brokenFiles {}
+foreach file [lsort [::tcltest::GetMatchingFiles]] {
+    set name [file tail $file]
+    puts $name
+    set counted [expr {$total(passed) + $total(failed)}]
+    if {[catch {uplevel #0 [list source -encoding utf-8 $file]} message]} {
+        puts "$name failed to load: $message"
+        lappend brokenFiles $name
+    } elseif {$total(passed) + $total(failed) == $counted} {
+        puts "$name ran no test"
+        lappend brokenFiles $name
+    }
+}
 
 # Known misses stay listed in tests/misses with their reason, and don't fail the run.
 set listed {}
@@ -52,6 +68,9 @@ foreach name $failedNames {
 if {[llength $unlisted]} {
     puts "unlisted failures: [join $unlisted {, }]"
 }
+if {[llength $brokenFiles]} {
+    puts "test files that did not run: [join $brokenFiles {, }]"
+}
 file delete -force $scratch
 puts "$total(passed) passed, $total(failed) failed"
-exit [expr {[llength $unlisted] > 0 || $total(passed) + $total(failed) == 0}]
+exit [expr {[llength $unlisted] > 0 || [llength $brokenFiles] > 0 || $total(passed) + $total(failed) == 0}]

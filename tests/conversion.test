@@ -49,33 +49,48 @@ test conversion-spacing-2 {a chattering pair fails, wherever it lies} -body {
     list [catch {conversion::checkSpacing {1e-6 20e-6 20.05e-6 40e-6} 1e-6}] [catch {conversion::checkSpacing {1e-6 1.5e-6 40e-6} 1e-6}]
 } -result {1 1}
 
-test conversion-steady-1 {frequency after the settling edges} -body {
-    near [conversion::steadyFrequency {0 1e-6 3e-5 6e-5 9e-5} 2] [expr {2 / 6e-5}]
+test conversion-periods-1 {one whole period from the first edge, halves unequal} -body {
+    # Up ramps of 10 us and down ramps of 12 us: a half period doubled would read 1/20 us
+    near [conversion::wholePeriods {5e-6 15e-6 27e-6 37e-6 49e-6} 0 1] [expr {1 / 22e-6}]
 } -result 1
 
-test conversion-steady-2 {fewer than two edges left fails} -body {
-    conversion::steadyFrequency {0 1e-6 3e-5} 2
-} -returnCodes error -match glob -result {no whole period*}
+test conversion-periods-2 {two whole periods after a skipped edge} -body {
+    near [conversion::wholePeriods {0 5e-6 15e-6 27e-6 37e-6 49e-6} 1 2] [expr {2 / 44e-6}]
+} -result 1
 
-test conversion-shift-1 {known shift at 27 C} -body {
-    near [conversion::shiftCelsius 28800 28900 27] [expr {100.0 / 28850 * 300.15}]
+test conversion-periods-3 {too few edges for the count fail} -body {
+    conversion::wholePeriods {5e-6 15e-6 27e-6 37e-6} 0 2
+} -returnCodes error -result {only 1 whole DIR periods after the first 0 edges, not 2}
+
+test conversion-periods-4 {a count that is not a whole number fails} -body {
+    conversion::wholePeriods {5e-6 15e-6 27e-6 37e-6} 0 1.5
+} -returnCodes error -match glob -result {a whole number of periods*}
+
+test conversion-periods-5 {edges out of order fail} -body {
+    conversion::wholePeriods {27e-6 15e-6 5e-6} 0 1
+} -returnCodes error -result {DIR edges are not in time order}
+
+test conversion-slope-0 {slope in Hz/K, temperatures in either order} -body {
+    list [near [conversion::slope 7 28000 47 31840] 96.0] [near [conversion::slope 47 31840 7 28000] 96.0] \
+        [near [conversion::slope 7 31840 47 28000] -96.0]
+} -result {1 1 1}
+
+test conversion-shift-1 {known shift from the measured slope} -body {
+    # f/T at 27 C would give 30 Hz / 30015 Hz * 300.15 K = 0.300 C
+    near [conversion::shiftCelsius 30000 30030 96] 0.3125
 } -result 1
 
 test conversion-shift-2 {either supply order gives the same positive shift} -body {
-    expr {[conversion::shiftCelsius 28900 28800 27] == [conversion::shiftCelsius 28800 28900 27]}
-} -result 1
-
-test conversion-slope-1 {on target gives zero} -body {
-    near [conversion::slopeErrorPercent 22 29500 32 30500 100] 0.0
-} -result 1
-
-test conversion-slope-2 {4 percent low, and the temperatures in either order} -body {
-    list [near [conversion::slopeErrorPercent 22 29000 32 29960 100] -4.0] [near [conversion::slopeErrorPercent 32 29960 22 29000 100] -4.0]
+    list [near [conversion::shiftCelsius 30030 30000 96] 0.3125] [near [conversion::shiftCelsius 30000 30030 48] 0.625]
 } -result {1 1}
 
-test conversion-slope-3 {equal temperatures fail} -body {
-    conversion::slopeErrorPercent 27 1 27 2 100
-} -returnCodes error -result {equal temperatures}
+test conversion-shift-3 {a slope that is not positive fails} -body {
+    list [catch {conversion::shiftCelsius 30000 30030 -96} message] $message [catch {conversion::shiftCelsius 30000 30030 0}]
+} -result {1 {the slope must be positive, not -96} 1}
+
+test conversion-shift-4 {a frequency that is not positive fails} -body {
+    conversion::shiftCelsius 0 30030 96
+} -returnCodes error -result {frequencies must be positive}
 
 test conversion-toggle-1 {second edge after release} -body {
     near [conversion::toggleDelay {1e-6 12e-6 30e-6 60e-6} 10e-6 2] 20e-6
@@ -85,12 +100,42 @@ test conversion-toggle-2 {too few edges fail} -body {
     conversion::toggleDelay {1e-6 12e-6} 10e-6 2
 } -returnCodes error -match glob -result {only 1 DIR edges*}
 
-test conversion-current-1 {mean over whole periods} -body {
-    near [conversion::meanOverPeriods {0 1 2 3 4} {1 3 1 3 1} {0 2 4} 2] 2.0
-} -result 1
+test conversion-rot-1 {toggles in each window} -body {
+    conversion::togglesPerWindow {125e-6 375e-6 380e-6 700e-6} {250e-6 500e-6 750e-6} 250e-6
+} -result {1 2 1}
 
-test conversion-current-2 {too few periods fail} -body {
-    conversion::meanOverPeriods {0 1 2} {1 1 1} {0 2} 2
-} -returnCodes error -match glob -result {only 2 rising*}
+test conversion-rot-2 {a window with no toggle reads zero} -body {
+    conversion::togglesPerWindow {125e-6} {250e-6 500e-6} 250e-6
+} -result {1 0}
+
+test conversion-rot-3 {no window fails} -body {
+    conversion::togglesPerWindow {125e-6} {} 250e-6
+} -returnCodes error -result {no window to look in}
+
+# Supply current of 2 uA to 30 us, 4 uA to 58 us and 9 uA after, with DIR
+# edges at 6, 20, 38, 58 and 70 us. After a 10 us settle the period runs
+# from 20 to 58 us and averages (2*10 + 4*28)/38 uA. Averaging from 6 us,
+# over half a period or over the next period gives another answer.
+proc currentCase {} {
+    set times {0 30e-6 30.001e-6 58e-6 58.001e-6 100e-6}
+    set currents {2e-6 2e-6 4e-6 4e-6 9e-6 9e-6}
+    return [list $times $currents {6e-6 20e-6 38e-6 58e-6 70e-6}]
+}
+
+test conversion-current-1 {mean over exactly one period after the settle} -body {
+    lassign [currentCase] times currents edges
+    lassign [conversion::meanOverPeriod $times $currents $edges 10e-6 32 1e-6] mean period
+    list [near $mean [expr {(2e-6 * 10 + 4e-6 * 28) / 38}] 1e-4] [near $period 38e-6]
+} -result {1 1}
+
+test conversion-current-2 {a period shorter than the clocks asked for fails} -body {
+    lassign [currentCase] times currents edges
+    conversion::meanOverPeriod $times $currents $edges 10e-6 40 1e-6
+} -returnCodes error -result {the DIR period holds 38.0 clocks, fewer than 40}
+
+test conversion-current-3 {no whole period after the settle fails} -body {
+    lassign [currentCase] times currents edges
+    conversion::meanOverPeriod $times $currents $edges 40e-6 32 1e-6
+} -returnCodes error -match glob -result {no whole DIR period after*}
 
 cleanupTests

@@ -52,27 +52,46 @@ proc figure {output name} {
     return $value
 }
 
-# The whole bench: DIR every 16 us, VALID at 521.5 us with a count on DOUT
-proc wholeCase {folder spacing count} {
+# The whole bench: DIR every 16 us, VALID at 521.5 us with DOUT = count -
+# offset, OFFSET on its pins, and the core's ROT toggling at the given times
+proc wholeCase {folder spacing dout offset {rotToggles {146e-6 396e-6}}} {
     file mkdir $folder
     set stop 560e-6
     set dirRows [squareRows [evenToggles 10e-6 $spacing $stop] $stop 1.8]
-    set times [lsort -real -unique [concat [lmap row $dirRows {lindex $row 0}] {521.5e-6 521.501e-6 522.5e-6 522.501e-6}]]
+    set rotRows [squareRows $rotToggles $stop 1.8]
+    set dirTimes [lmap row $dirRows {lindex $row 0}]
+    set rotTimes [lmap row $rotRows {lindex $row 0}]
+    set times [lsort -real -unique [concat $dirTimes $rotTimes {521.5e-6 521.501e-6 522.5e-6 522.501e-6}]]
+    set word [expr {$dout & 0x1fff}]
     set rows {}
     foreach t $times {
-        set dir [wave::at [lmap row $dirRows {lindex $row 0}] [lmap row $dirRows {lindex $row 1}] $t]
+        set dir [wave::at $dirTimes [lmap row $dirRows {lindex $row 1}] $t]
         set valid [expr {$t >= 521.501e-6 && $t <= 522.5e-6 ? 1.8 : 0.0}]
-        set row [list $t $dir $valid 0.0]
+        set rot [wave::at $rotTimes [lmap row $rotRows {lindex $row 1}] $t]
+        set row [list $t $dir $valid $rot]
         for {set bit 0} {$bit < 13} {incr bit} {
-            lappend row [expr {($count >> $bit) & 1 ? 1.8 : 0.0}]
+            lappend row [expr {($word >> $bit) & 1 ? 1.8 : 0.0}]
+        }
+        for {set bit 0} {$bit < 12} {incr bit} {
+            lappend row [expr {($offset >> $bit) & 1 ? 1.8 : 0.0}]
         }
         lappend rows $row
     }
-    set columns {time v(dir) v(valid) v(rot)}
+    set columns {time v(dir) v(valid) v(xanalog.xcore.rotb)}
     for {set bit 0} {$bit < 13} {incr bit} {
         lappend columns v(dout$bit)
     }
+    for {set bit 0} {$bit < 12} {incr bit} {
+        lappend columns v(off$bit)
+    }
     writeWave $folder whole.txt $columns $rows
+}
+
+proc figures {output name} {
+    return [lmap line [split $output \n] {
+        if {![regexp "^$name = (\\S+)$" $line -> value]} continue
+        set value
+    }]
 }
 
 source [file join $root tcl wave.tcl]
@@ -80,120 +99,228 @@ source [file join $root tcl wave.tcl]
 # Edges at 10 + 16k us; the window read at 521.5 us with three clocks of latency is [268.5, 518.5) us
 set wholeEdges [llength [lmap t [evenToggles 10e-6 16e-6 560e-6] {expr {$t >= 268.5e-6 && $t < 518.5e-6 ? 1 : [continue]}}]]
 
-test post-whole-1 {exact count gives a zero error} -body {
+test post-whole-1 {DOUT below zero plus OFFSET gives the exact count} -body {
     set folder [makeDirectory post_whole_exact]
-    wholeCase $folder 16e-6 $wholeEdges
+    wholeCase $folder 16e-6 [expr {$wholeEdges - 20}] 20
     lassign [runPost whole $folder] code output
-    list $code [figure $output count_error] [figure $output count]
-} -result [list 0 0 $wholeEdges]
+    list $code [figure $output count_error] [figure $output count] [figure $output dout] [figure $output offset]
+} -result [list 0 0 $wholeEdges [expr {$wholeEdges - 20}] 20]
 
-test post-whole-2 {a doubled count is caught} -body {
+test post-whole-2 {a dropped OFFSET is caught} -body {
+    set folder [makeDirectory post_whole_dropped]
+    wholeCase $folder 16e-6 $wholeEdges 20
+    lassign [runPost whole $folder] code output
+    list $code [figure $output count_error]
+} -result {0 20}
+
+test post-whole-3 {an OFFSET added instead of subtracted is caught} -body {
+    set folder [makeDirectory post_whole_sign]
+    wholeCase $folder 16e-6 [expr {$wholeEdges + 20}] 20
+    lassign [runPost whole $folder] code output
+    list $code [figure $output count_error]
+} -result {0 40}
+
+test post-whole-4 {a doubled count is caught} -body {
     set folder [makeDirectory post_whole_double]
-    wholeCase $folder 16e-6 [expr {2 * $wholeEdges}]
+    wholeCase $folder 16e-6 [expr {2 * $wholeEdges - 20}] 20
     lassign [runPost whole $folder] code output
     list $code [figure $output count_error]
 } -result [list 0 $wholeEdges]
 
-test post-whole-3 {too few edges print no figure} -body {
+test post-whole-5 {the frequency follows the count, so 40% of it reads 40%} -body {
+    set fast [makeDirectory post_whole_fast]
+    wholeCase $fast 16e-6 [expr {$wholeEdges - 20}] 20
+    set slow [makeDirectory post_whole_slow]
+    wholeCase $slow 40e-6 [expr {int($wholeEdges * 0.4) - 20}] 20
+    set f1 [figure [lindex [runPost whole $fast] 1] freq_hz]
+    set f2 [figure [lindex [runPost whole $slow] 1] freq_hz]
+    list [format %.0f $f1] [format %.0f $f2]
+} -result [list [format %.0f [expr {0.5 * $wholeEdges / 250e-6}]] [format %.0f [expr {0.5 * int($wholeEdges * 0.4) / 250e-6}]]]
+
+test post-whole-6 {ROT toggles once in each window} -body {
+    set folder [makeDirectory post_whole_rot]
+    wholeCase $folder 16e-6 [expr {$wholeEdges - 20}] 20
+    figures [lindex [runPost whole $folder] 1] rot_toggles
+} -result {1 1}
+
+test post-whole-7 {ROT that never reaches the core or toggles twice is seen} -body {
+    set still [makeDirectory post_whole_rot_still]
+    wholeCase $still 16e-6 [expr {$wholeEdges - 20}] 20 {}
+    set twice [makeDirectory post_whole_rot_twice]
+    wholeCase $twice 16e-6 [expr {$wholeEdges - 20}] 20 {146e-6 396e-6 400e-6}
+    list [figures [lindex [runPost whole $still] 1] rot_toggles] [figures [lindex [runPost whole $twice] 1] rot_toggles]
+} -result {{0 0} {1 2}}
+
+test post-whole-8 {too few edges print no figure} -body {
     set folder [makeDirectory post_whole_few]
-    wholeCase $folder 100e-6 2
+    wholeCase $folder 100e-6 2 0
     lassign [runPost whole $folder] code output
     list $code [figure $output count_error]
 } -result {1 none}
 
-test post-whole-4 {a missing file fails} -body {
+test post-whole-9 {a missing file fails} -body {
     set folder [makeDirectory post_whole_missing]
     lassign [runPost whole $folder] code output
     list $code [figure $output count_error]
 } -result {1 none}
 
-proc supplyCase {folder lowHz highHz} {
+test post-whole-10 {a file without the core's ROT fails} -body {
+    set folder [makeDirectory post_whole_no_rot]
+    wholeCase $folder 16e-6 [expr {$wholeEdges - 20}] 20
+    set stream [open [file join $folder whole.txt]]
+    set text [read $stream]
+    close $stream
+    set stream [open [file join $folder whole.txt] w]
+    puts -nonewline $stream [string map {v(xanalog.xcore.rotb) v(rot)} $text]
+    close $stream
+    lassign [runPost whole $folder] code output
+    list $code [figure $output count_error] [string match {*has no column v(xanalog.xcore.rotb)*} $output]
+} -result {1 none 1}
+
+# Rows of DIR toggling every half of 1/hertz, high first as out of reset
+proc dirRows {hertz stop level} {
+    return [squareRows [evenToggles 5e-6 [expr {0.5 / $hertz}] $stop] $stop $level]
+}
+
+# The supply bench's files, one for each supply and ROT state at the corner's
+# temperature, and two at 1.98 V 5 C either side of it
+proc supplyCase {folder frequencies} {
     file mkdir $folder
-    foreach state {0 1} {
-        set stop 140e-6
-        set low [squareRows [evenToggles 5e-6 [expr {0.5 / $lowHz}] $stop] $stop 1.62]
-        set high [squareRows [evenToggles 5e-6 [expr {0.5 / $highHz}] $stop] $stop 1.98]
-        set lowTimes [lmap row $low {lindex $row 0}]
-        set highTimes [lmap row $high {lindex $row 0}]
-        set rows {}
-        foreach t [lsort -real -unique [concat $lowTimes $highTimes]] {
-            lappend rows [list $t [wave::at $lowTimes [lmap row $low {lindex $row 1}] $t] [wave::at $highTimes [lmap row $high {lindex $row 1}] $t]]
-        }
-        writeWave $folder supply_$state.txt {time v(dir_low) v(dir_high)} $rows
+    foreach {name hertz} $frequencies {
+        set level [expr {[string match low* $name] ? 1.62 : 1.98}]
+        writeWave $folder supply_$name.txt {time v(dir)} [dirRows $hertz 120e-6 $level]
     }
 }
 
-test post-supply-1 {known shift at 27 C} -body {
+# 30 Hz between the supplies, the two ROT states 40 Hz either side of their
+# mean, and 96 Hz/K
+set supplyFrequencies {
+    low_0 29960.0 low_1 30040.0 high_0 29990.0 high_1 30070.0
+    high_minus_0 29550.0 high_plus_0 30510.0
+}
+
+test post-supply-1 {known shift from the measured slope} -body {
     set folder [makeDirectory post_supply_up]
-    supplyCase $folder 30000.0 30030.0
+    supplyCase $folder $supplyFrequencies
     lassign [runPost supply $folder] code output
-    list $code [format %.4f [figure $output shift_c]]
-} -result [list 0 [format %.4f [expr {30.0 / 30015.0 * 300.15}]]]
+    list $code [format %.4f [figure $output shift_c]] [format %.3f [figure $output slope_hz_per_k]] \
+        [format %.1f [figure $output freq_low_hz]] [format %.1f [figure $output freq_high_hz]]
+} -result {0 0.3125 96.000 30000.0 30030.0}
 
 test post-supply-2 {the faster supply on either side gives the same positive shift} -body {
     set folder [makeDirectory post_supply_down]
-    supplyCase $folder 30030.0 30000.0
+    supplyCase $folder [string map {low_ high_ high_0 low_0 high_1 low_1 high_minus high_minus high_plus high_plus} $supplyFrequencies]
     lassign [runPost supply $folder] code output
-    list $code [format %.4f [figure $output shift_c]]
-} -result [list 0 [format %.4f [expr {30.0 / 30015.0 * 300.15}]]]
+    list $code [format %.4f [figure $output shift_c]] [format %.1f [figure $output freq_low_hz]]
+} -result {0 0.3125 30030.0}
 
-test post-supply-3 {a chattering DIR gives no figure} -body {
+test post-supply-3 {a slope with the wrong sign gives no figure} -body {
+    set folder [makeDirectory post_supply_swapped]
+    supplyCase $folder [string map {minus plus plus minus} $supplyFrequencies]
+    lassign [runPost supply $folder] code output
+    list $code [figure $output shift_c] [string match {*the slope must be positive*} $output]
+} -result {1 none 1}
+
+test post-supply-4 {a chattering DIR gives no figure} -body {
     set folder [makeDirectory post_supply_chatter]
-    supplyCase $folder 30000.0 30030.0
-    set stream [open [file join $folder supply_1.txt] a]
-    puts $stream " 1.41e-04  1.62  0.0"
-    puts $stream " 1.4101e-04  0.0  0.0"
-    puts $stream " 1.4102e-04  1.62  0.0"
+    supplyCase $folder $supplyFrequencies
+    set stream [open [file join $folder supply_low_1.txt] a]
+    puts $stream " 1.21e-04  1.62"
+    puts $stream " 1.2101e-04  0.0"
+    puts $stream " 1.2102e-04  1.62"
     close $stream
     lassign [runPost supply $folder] code output
     list $code [figure $output shift_c]
 } -result {1 none}
 
-test post-startup-1 {second toggle after release} -body {
-    set folder [makeDirectory post_startup]
-    set dir [squareRows {525e-6 541e-6 557e-6} 600e-6 1.8]
-    set times [lsort -real -unique [concat [lmap row $dir {lindex $row 0}] {510e-6 510.01e-6}]]
-    set rows [lmap t $times {list $t [wave::at [lmap row $dir {lindex $row 0}] [lmap row $dir {lindex $row 1}] $t] [expr {$t > 510.005e-6 ? 1.8 : 0.0}]}]
-    writeWave $folder startup.txt {time v(dir) v(rst_n)} $rows
-    lassign [runPost startup $folder] code output
-    list $code [format %.2f [figure $output first_toggle_us]]
-} -result {0 31.00}
+test post-supply-5 {a missing point fails} -body {
+    set folder [makeDirectory post_supply_missing]
+    supplyCase $folder [lrange $supplyFrequencies 0 9]
+    lassign [runPost supply $folder] code output
+    list $code [figure $output shift_c]
+} -result {1 none}
 
 proc spreadCase {folder frequencies} {
     file mkdir $folder
     foreach {name hertz} $frequencies {
-        writeWave $folder spread_$name.txt {time v(dir)} [squareRows [evenToggles 5e-6 [expr {0.5 / $hertz}] 140e-6] 140e-6 1.8]
+        writeWave $folder $name.txt {time v(dir)} [dirRows $hertz 140e-6 1.8]
     }
 }
 
 test post-spread-1 {4 percent below the target} -body {
     set folder [makeDirectory post_spread]
-    spreadCase $folder {22_0 29000.0 22_1 29000.0 32_0 29960.0 32_1 29960.0}
+    spreadCase $folder {spread_7_0 28000.0 spread_7_1 28000.0 spread_47_0 31840.0 spread_47_1 31840.0}
     lassign [runPost spread $folder] code output
-    list $code [format %.3f [figure $output slope_error_pct]]
-} -result {0 -4.000}
+    list $code [format %.3f [figure $output slope_hz_per_k]] [format %.3f [figure $output slope_error_pct]]
+} -result {0 96.000 -4.000}
 
 test post-spread-2 {both rotation states are averaged} -body {
     set folder [makeDirectory post_spread_states]
-    spreadCase $folder {22_0 28900.0 22_1 29100.0 32_0 30060.0 32_1 29860.0}
+    spreadCase $folder {spread_7_0 27900.0 spread_7_1 28100.0 spread_47_0 31940.0 spread_47_1 31740.0}
     lassign [runPost spread $folder] code output
     list $code [format %.3f [figure $output slope_error_pct]]
 } -result {0 -4.000}
 
-test post-spread-3 {a missing state fails} -body {
+test post-spread-3 {temperatures swapped read a falling slope} -body {
+    set folder [makeDirectory post_spread_swapped]
+    spreadCase $folder {spread_47_0 28000.0 spread_47_1 28000.0 spread_7_0 31840.0 spread_7_1 31840.0}
+    lassign [runPost spread $folder] code output
+    list $code [format %.3f [figure $output slope_hz_per_k]]
+} -result {0 -96.000}
+
+test post-spread-4 {a missing state fails} -body {
     set folder [makeDirectory post_spread_missing]
-    spreadCase $folder {22_0 29000.0 22_1 29000.0 32_0 29960.0}
+    spreadCase $folder {spread_7_0 28000.0 spread_7_1 28000.0 spread_47_0 31840.0}
     lassign [runPost spread $folder] code output
     list $code [figure $output slope_error_pct]
 } -result {1 none}
 
-test post-current-1 {supply current over one whole period} -body {
+test post-spread-5 {fewer edges than one whole period fail} -body {
+    set folder [makeDirectory post_spread_short]
+    spreadCase $folder {spread_7_0 28000.0 spread_7_1 28000.0 spread_47_0 31840.0 spread_47_1 31840.0}
+    writeWave $folder spread_47_1.txt {time v(dir)} [squareRows {20e-6 36e-6} 40e-6 1.8]
+    lassign [runPost spread $folder] code output
+    list $code [figure $output slope_error_pct] [string match {*only 0 whole DIR periods*} $output]
+} -result {1 none 1}
+
+test post-reach-1 {slopes at both end codes, each its own} -body {
+    set folder [makeDirectory post_reach]
+    spreadCase $folder {
+        reach0_7_0 17000.0 reach0_7_1 17000.0 reach0_47_0 19400.0 reach0_47_1 19400.0
+        reach127_7_0 40000.0 reach127_7_1 40100.0 reach127_47_0 45300.0 reach127_47_1 45200.0
+    }
+    lassign [runPost spread_reach $folder] code output
+    list $code [format %.3f [figure $output slope_code0_hz_per_k]] [format %.3f [figure $output slope_code127_hz_per_k]]
+} -result {0 60.000 130.000}
+
+test post-reach-2 {a missing code fails} -body {
+    set folder [makeDirectory post_reach_missing]
+    spreadCase $folder {reach0_7_0 17000.0 reach0_7_1 17000.0 reach0_47_0 19400.0 reach0_47_1 19400.0}
+    lassign [runPost spread_reach $folder] code output
+    list $code [figure $output slope_code0_hz_per_k] [figure $output slope_code127_hz_per_k]
+} -result {1 none none}
+
+# DIR edges at 6, 20, 38, 58 and 70 us, and a supply current of 2 uA to
+# 30 us, 4 uA to 58 us and 9 uA after. The period after the 10 us settle
+# runs from 20 to 58 us.
+proc currentCase {folder} {
+    file mkdir $folder
+    set dir [squareRows {6e-6 20e-6 38e-6 58e-6 70e-6} 100e-6 1.8]
+    set dirTimes [lmap row $dir {lindex $row 0}]
+    set rows {}
+    foreach t [lsort -real -unique [concat $dirTimes {30e-6 30.001e-6 58.002e-6}]] {
+        set current [expr {$t <= 30e-6 ? -2e-6 : ($t <= 58.001e-6 ? -4e-6 : -9e-6)}]
+        lappend rows [list $t [wave::at $dirTimes [lmap row $dir {lindex $row 1}] $t] $current]
+    }
+    writeWave $folder current.txt {time v(dir) i(vdd)} $rows
+}
+
+test post-current-1 {supply current over the one period after the settle} -body {
     set folder [makeDirectory post_current]
-    set dir [squareRows [evenToggles 20e-6 16e-6 100e-6] 100e-6 1.8 0]
-    writeWave $folder current.txt {time v(dir) i(vdd)} [lmap row $dir {list {*}$row -3e-6}]
+    currentCase $folder
     lassign [runPost current $folder] code output
-    list $code [format %.3f [figure $output idd_ua]]
-} -result {0 3.000}
+    list $code [format %.3f [figure $output idd_ua]] [format %.2f [figure $output period_us]]
+} -result [list 0 [format %.3f [expr {(2.0 * 10 + 4.0 * 28) / 38}]] 38.00]
 
 test post-current-2 {a garbled current fails} -body {
     set folder [makeDirectory post_current_garbled]
@@ -201,6 +328,13 @@ test post-current-2 {a garbled current fails} -body {
     lassign [runPost current $folder] code output
     list $code [figure $output idd_ua]
 } -result {1 none}
+
+test post-current-3 {a period shorter than 32 clocks fails} -body {
+    set folder [makeDirectory post_current_short]
+    writeWave $folder current.txt {time v(dir) i(vdd)} [lmap row [squareRows {6e-6 20e-6 35e-6 50e-6} 60e-6 1.8] {list {*}$row -3e-6}]
+    lassign [runPost current $folder] code output
+    list $code [figure $output idd_ua] [string match {*fewer than 32*} $output]
+} -result {1 none 1}
 
 test post-usage-1 {an unknown bench fails} -body {
     lindex [runPost nobench [temporaryDirectory]] 0

@@ -8,37 +8,96 @@ The first whole-circuit runs used 0.5 µs time steps. At tt the logic counted 15
 edges where the deck counted 17, and the half period of the integrator differed by
 up to 1.5% between runs that differed only in step size and integration method.
 
+The spread bench then read the slope from one to three periods at 50 ns steps at
+22 and 32 °C, 97.45 Hz/K against 94.93 Hz/K at 10 ns steps with reltol = 1e-4. Its
+frequencies were 0.2 to 0.4% high, and more so at the higher frequency, which the
+10 K span turned into 2.5 points of slope.
+
+Later, with trtol = 1 and reltol = 1e-4 at 50 ns, the trapezoidal runs agreed with
+6.25 ns steps at tt, but at ss_cold the VH comparator tripped 1.2 mV early in some
+periods and not in others, so single periods differed by 0.3%.
+
 Cause
 -----
 
 Around each comparator trip the latch and the steering switches move in tens of
-nanoseconds. With long steps the trapezoidal rule rang on DIR and flipped the latch
-for 20 to 80 ns (three DIR edges at one threshold crossing, too short for the
-synchronizer to see), and the comparator delays were read short. Against a 10 ns
-run, 20, 50 and 100 ns steps read the frequency 0.03%, 0.23% and 0.7% high.
+nanoseconds, and the comparators' first stages move over about a microsecond before
+it. Steps that are long against that read the comparator delays short. Against a
+6.25 ns run at tt and 47 °C (period 30.950 µs), the period read:
 
-Later, at ff_hot and with mismatch, the latch still flipped and flipped back within a
-step at 50 ns. Before each flip DIR and the latch nodes alternated by ±15 mV from one
-step to the next, which is the trapezoidal rule ringing on stiff nodes. Gear
-integration made it worse. With the latch nodes at 1 fF, Newton could also land on the
-latch's other stable state without the truncation check noticing, because so little
-charge moved.
+============================================  ==========
+Setting                                       Period, µs
+============================================  ==========
+fixed 50 ns steps, default tolerances         30.796
+fixed 25 ns steps, default tolerances         30.902
+trapezoidal, trtol = 1, reltol = 1e-4, 100 ns 30.759
+trapezoidal, trtol = 1, reltol = 1e-4, 50 ns  30.950
+trapezoidal, trtol = 1 alone, 50 ns           30.740
+trapezoidal, reltol = 1e-4 alone, 50 ns       30.741
+Gear, trtol = 1, reltol = 1e-4, 50 ns         30.952
+============================================  ==========
+
+A tighter tolerance alone does not help, because the step control only refines a
+trip that it already sees. With both, it does, but the trapezoidal rule, even damped
+with xmu = 0.45, rang on RESET_N when the step collapsed at a trip. In one ss_cold
+period RESET_N rose to 1.654 V on the 1.62 V supply and the latch flipped 66 ns
+early. Gear integration does not ring there. Before each flip at the old settings
+DIR and the latch nodes alternated by ±15 mV from one step to the next.
 
 Fix
 ---
 
-The supply bench, which needs the frequency to a small fraction of 0.27% (1 °C at
-100 °C), runs with 20 ns steps and reltol = 1e-4. At tt it then reads a shift of
-0.62 °C against 0.61 °C with 10 ns steps, where 20 ns at the default reltol read
-0.36 °C and 50 ns with reltol = 1e-4 read 0.96 °C.
+The converter's frequency benches use Gear integration with trtol = 1 and
+reltol = 1e-4 (benches/lib/transient.sp), first with a 50 ns maximum step. At ss_cold and 7 °C it then
+tripped at the same level in all nine periods of a 200 µs run (period 43.607 µs at
+50 ns and at 25 ns), where the trapezoidal rule did not at 50 ns and Gear did not at
+100 ns. The first period after the reset's ramp is then as long as the later ones to
+1e-5, so the frequencies are read from that one whole period, from the first DIR
+edge to the third. A counter of DIR edges ends each run there.
 
-The spread, whole, current and startup benches run with 50 ns steps, which is well
-inside their limits. The startup bench first ran with 100 ns steps, since it reads a
-time in microseconds, but DIR chattered there at tt 47 µs after the release.
+Halving the step to 25 ns moved the figures by:
 
-Every transient uses KLU, which was 17% faster than the default solver with the same
-result, and sets xmu = 0.45, which damps the trapezoidal ringing. On the failing
-ff_hot sample that removed the chatter at 50 ns and read 40.16 kHz against 39.91 kHz
-with 10 ns steps. The latch's Q and QB carry a 5 fF wire estimate each in place of
-1 fF. The frequency scripts fail where two DIR edges lie within 1 µs, so a chattering
-run gives no figure instead of a wrong one.
+=========  =====================  =====================  ==================
+Corner     spread slope, Hz/K     spread, 25 ns          supply shift, °C
+=========  =====================  =====================  ==================
+tt         93.845                 93.849 (+0.005%)       0.6298 / 0.6294
+ss_cold    75.433                 75.437 (+0.005%)
+ff_hot     120.253                120.235 (−0.015%)
+=========  =====================  =====================  ==================
+
+With the chopped comparators the latch sometimes flipped one step early at 50 ns
+at ff_hot (see the note on the early flip), so the spread, trim-cover and supply
+benches now take 25 ns steps. The runs below have no mismatch, the ladder and
+core extracted and the other blocks on their schematics, and were made with
+``signoff sim signoff/thermo.toml BENCH --corner tt,ss_cold,ff_hot --samples 0``
+with the bench's ``step`` parameter changed in a scratch copy.
+
+=========  ==================  ==================  ==================
+Corner     spread, 50 ns       spread, 25 ns       spread, 12.5 ns
+=========  ==================  ==================  ==================
+tt         95.247 Hz/K         95.239 Hz/K         95.252 Hz/K (+0.014%)
+ss_cold    76.739 Hz/K         76.753 Hz/K         76.744 Hz/K (−0.012%)
+ff_hot     121.58 Hz/K         122.05 Hz/K         122.04 Hz/K (−0.008%)
+=========  ==================  ==================  ==================
+
+The supply shift at 12.5 ns read 0.698 °C at tt, 0.623 °C at ss_cold and
+0.914 °C at ff_hot. At 50 ns it had read 0.693, 0.734 and 0.299 °C, the last
+two moved by early flips. The 25 ns figures are those of the CI run in the
+README. The trim-cover slope at code 127 read 134.96, 108.92 and 177.47 Hz/K at
+50 ns and 134.95, 108.89 and 172.74 Hz/K at 25 ns. At ff_hot, code 127 and
+47 °C, both ROT states gave 58,943.1 Hz at 25 ns and 58,943.7 Hz at 12.5 ns.
+
+The startup bench reads a time against a 200 µs limit. It takes 200 ns steps
+and starts the clock 20 µs before release, and read 24.06 µs at tt against
+24.30 µs at 100 ns. The whole-circuit bench counts DIR edges and checks the
+count to ±1 and the frequency to ±25%, and keeps 50 ns steps. Its halving was
+not run.
+
+The supply-current bench keeps the damped trapezoidal rule at the default tolerances,
+with 100 ps clock edges (see the note on its run time), because the kit's flops
+mis-latch under Gear integration, and it reads a mean current rather than a trip
+time. The frequency scripts fail where two DIR edges lie within 1 µs, so a chattering
+run gives no figure instead of a wrong one. The converter benches use KLU, which was
+17% faster than the default solver with the same result. The comparator benches use
+the default solver, because KLU stalled on them (see the note on the comparator
+bench's run time).

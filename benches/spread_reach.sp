@@ -1,0 +1,73 @@
+* spread_reach: pulse-frequency slope at 27 C at trim codes 0 and 127, both ROT states, no logic
+.include ../spice/thermo_analog.spice
+.include lib/pins.sp
+.include lib/transient.sp
+
+.param vdd=1.8
+.param reset_hold=2u
+.param step=25n
+
+* Each point ends on the period counter. The limits hold 2.5 periods of
+* ss_cold at code 0, the slowest case.
+.param period_cold_7=73u
+.param period_cold_47=64u
+.csparam tran_step={step}
+.csparam limit_7={reset_hold + 2.5*period_cold_7}
+.csparam limit_47={reset_hold + 2.5*period_cold_47}
+
+vdd vdd 0 {vdd}
+xrefs iref vrefc bench_refs
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 bench_trim code=0 level={vdd}
+vrot rot_source 0 0
+rrot rot_source rot 1k
+vreset reset_source 0 pwl(0 0 {reset_hold} 0 {reset_hold+10n} {vdd})
+rreset reset_source rst_n 1k
+
+xanalog vdd 0 iref vrefc rst_n rot trim0 trim1 trim2 trim3 trim4 trim5 trim6 dir thermo_analog
+* The synchronizer's first flop loads DIR
+xdir_load dir 0 0 vdd vdd dir_buffered sky130_fd_sc_hd__buf_1
+xstop dir period_done bench_period_stop level={vdd/2}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(dir) v(period_done)
+stop when v(period_done) > 0.5
+let high_vector = @vdd[dc]
+set high = "$&high_vector"
+
+* Code 0
+option temp=7
+tran $&tran_step $&limit_7
+wrdata reach0_7_0.txt v(dir)
+alter vrot dc = $high
+tran $&tran_step $&limit_7
+wrdata reach0_7_1.txt v(dir)
+option temp=47
+tran $&tran_step $&limit_47
+wrdata reach0_47_1.txt v(dir)
+alter vrot dc = 0
+tran $&tran_step $&limit_47
+wrdata reach0_47_0.txt v(dir)
+
+* Code 127, every trim bit high
+alter @v.xtrim.v0[dc] = $high
+alter @v.xtrim.v1[dc] = $high
+alter @v.xtrim.v2[dc] = $high
+alter @v.xtrim.v3[dc] = $high
+alter @v.xtrim.v4[dc] = $high
+alter @v.xtrim.v5[dc] = $high
+alter @v.xtrim.v6[dc] = $high
+tran $&tran_step $&limit_47
+wrdata reach127_47_0.txt v(dir)
+alter vrot dc = $high
+tran $&tran_step $&limit_47
+wrdata reach127_47_1.txt v(dir)
+option temp=7
+tran $&tran_step $&limit_7
+wrdata reach127_7_1.txt v(dir)
+alter vrot dc = 0
+tran $&tran_step $&limit_7
+wrdata reach127_7_0.txt v(dir)
+.endc
+.end
