@@ -17,18 +17,19 @@ C2 n1
 c3 vss B 4e-18
 .ends cell}
 
-test ground-known {couplings split to ground at both ends, ground caps kept} -body {
+test ground-known {couplings split to ground at both ends and summed with the ground caps by node} -body {
     couplings::ground $netlist VSS
 } -result [list {* cell
 .subckt cell A B VSS
 X0 A n1 VSS sky130_fd_pr__res_high_po_5p73 l=0.51
-C0 A VSS 1.5e-15
-C1a A VSS 2e-16
-C1b n1 VSS 2e-16
-C2a n1 VSS 3f
-C2b B VSS 3f
-c3 vss B 4e-18
+Cg0 A VSS 1.7e-15
+Cg1 n1 VSS 3.2e-15
+Cg2 B VSS 3.004e-15
 .ends cell} 2]
+
+test ground-units {femto, atto and pico suffixes sum as farads} -body {
+    lindex [couplings::ground "C0 A VSS 1f\nC1 A VSS 500a\nC2 VSS A 0.001p" VSS] 0
+} -result {Cg0 A VSS 2.5e-15}
 
 test ground-other-net {the ground named is the one used} -body {
     lindex [couplings::ground "C0 A B 1f" B] 1

@@ -29,10 +29,15 @@ gap between columns were tried too, at a pitch of 6.53 µm, and gained nothing
 (285 s), because the segments' heads also couple through their poly and local
 interconnect, so they were taken out again.
 
-The rest stays open. The whole-circuit bench at tt took 28.6 minutes with the
-drawn ladder against 10.5 minutes with its schematic, run side by side on the
-shared machine. In a scratch copy whose own extracted netlist (the cell's
-`extracted` key) had each coupling capacitor moved to ground at both of its
-nodes, which keeps the total capacitance, the same bench took 11.9 minutes.
-That netlist is not in place, so every transient bench runs the full
-extraction.
+The rest of the cost went away in the netlist that the benches simulate. The
+whole-circuit bench at tt took 28.6 minutes with the full extraction against
+10.5 minutes with the schematic ladder, and 11.9 minutes once each coupling
+capacitor was moved to ground at both of its nodes, which keeps the load that
+every node sees. That netlist is the ladder's ``extracted`` key, built by
+``make extracted`` (tcl/make/ground_couplings.tcl).
+
+The moved capacitors still made 29,118 cards, which ngspice loads at every
+iteration, so the same script now sums the capacitance to ground of each node
+into one card, 4,496 in all. The first spread point at tt (7 °C, ROT low, one
+whole period) then took 33.9 s of CPU against 43.1 s, and the spread bench
+read 95.247 Hz/K against 95.244 Hz/K without mismatch.
