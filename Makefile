@@ -8,9 +8,9 @@ CTRL_RTL := rtl/thermo_ctrl.sv rtl/thermo_ctrl_cosim.v
 COSIM := build/cosim/thermo_ctrl.so build/cosim/thermo_ctrl_short.so
 GATES := build/synth/thermo_ctrl_gates.spice
 NETLISTS := build/gen/thermo_ladder.spice build/gen/thermo_tapmux.spice
-LAYOUTS := build/layout/thermo_ladder.gds
+LAYOUTS := build/layout/thermo_ladder.gds build/layout/thermo_core.gds
 
-.PHONY: all cosim synth netlists layout extracted image test convert crossings core-mismatch clean
+.PHONY: all cosim synth netlists layout extracted image test convert crossings trim-cover core-mismatch clean
 
 all: cosim synth netlists layout extracted
 
@@ -49,9 +49,12 @@ layout: $(LAYOUTS)
 build/layout/thermo_ladder.gds: spice/thermo_ladder.spice layout/thermo_ladder.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/thermo_ladder.tcl </dev/null
 
+build/layout/thermo_core.gds: spice/thermo_core.spice layout/thermo_core.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/thermo_core.tcl </dev/null
+
 # The ladder as the transient benches simulate it: Magic's extraction with
-# its coupling capacitors split to ground
-extracted: build/extracted/thermo_ladder_grounded.spice
+# its coupling capacitors split to ground and summed by node
+extracted: build/extracted/thermo_ladder_grounded.spice build/extracted/thermo_core_junctions.spice
 
 build/extracted/thermo_ladder.spice: build/layout/thermo_ladder.gds spice/thermo_ladder.spice signoff/ladder.toml
 	signoff extract signoff/ladder.toml thermo_ladder
@@ -59,10 +62,21 @@ build/extracted/thermo_ladder.spice: build/layout/thermo_ladder.gds spice/thermo
 build/extracted/thermo_ladder_grounded.spice: build/extracted/thermo_ladder.spice tcl/make/ground_couplings.tcl
 	$(TCLSH) tcl/make/ground_couplings.tcl $< $@ VSS
 
-# The README's picture of the ladder
-image: doc/img/thermo_ladder.png
+# The core as every bench simulates it: Magic's extraction with the junction
+# dummies given back their drawn junctions
+build/extracted/thermo_core.spice: build/layout/thermo_core.gds spice/thermo_core.spice signoff/core.toml
+	signoff extract -D junctions= signoff/core.toml thermo_core
+
+build/extracted/thermo_core_junctions.spice: build/extracted/thermo_core.spice tcl/make/shorted_junctions.tcl
+	$(TCLSH) tcl/make/shorted_junctions.tcl $< $@
+
+# The README's pictures of the drawn blocks
+image: doc/img/thermo_ladder.png doc/img/thermo_core.png
 
 doc/img/thermo_ladder.png: build/layout/thermo_ladder.gds tcl/make/layout_image.tcl
+	$(TCLSH) tcl/make/layout_image.tcl $< $@
+
+doc/img/thermo_core.png: build/layout/thermo_core.gds tcl/make/layout_image.tcl
 	$(TCLSH) tcl/make/layout_image.tcl $< $@
 
 test:
@@ -71,6 +85,10 @@ test:
 # Each block's shortest bench at the crossings of the corners (outside CI)
 crossings: all
 	$(TCLSH) tcl/make/crossings.tcl
+
+# The trim-cover rows on 8 mismatch samples at each corner (outside CI)
+trim-cover: all
+	$(TCLSH) tcl/make/trim_cover.tcl
 
 # Core-only mismatch, 16 fixed seeds at tt; CORE= runs another core netlist
 core-mismatch:
