@@ -7,9 +7,10 @@ pulse count, and after a two-point trim it is meant to read within ±1.5 °C fro
 sensor LSI using the subthreshold characteristics of MOSFETs" (sections 2 and 3), with the
 paper's off-chip resistor replaced by a trimmed poly ladder on the chip.
 
-This is the first cut on transistors. Every analog block is a hand-written SPICE subcircuit
-on the kit's devices, the logic is SystemVerilog, and the whole circuit converts in ngspice
-at every corner with the logic in the loop. Nothing is drawn in layout yet.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, the logic is
+SystemVerilog, and the whole circuit converts in ngspice at every corner with the logic in the
+loop. The ladder and the core are drawn in Magic and every bench simulates their extracted
+netlists. The other analog blocks are not drawn yet and run on their schematics.
 
 ## How it works
 
@@ -17,7 +18,7 @@ at every corner with the logic in the loop. Nothing is drawn in layout yet.
  IREF ──► thermo_ladder ──128 taps──► thermo_tapmux ◄── TRIM[6:0]
               │ VG1                        │ VG2
               ▼                            ▼
-          thermo_core   MD, MB1/MB2 with ROT swap, loop M1..M6, cascoded mirrors ◄── ROT
+          thermo_core   MD, MB1/MB2 and the three mirrors of I_D2 − I_D1, all exchanged by ROT ◄── ROT
               │ I_OUT, bias sinks
               ▼
  VREFC ─► thermo_divider ─VL─► thermo_comparator_vl ─SET_N──┐
@@ -33,12 +34,17 @@ currents whose ratio is exp(ΔV/nU_T), and six weak-inversion devices combine th
 I_OUT = I5/(2 sinh(ΔV/nU_T)), close to I5·nkT/(2qΔV). With ΔV = I_REF·R the result is
 proportional to absolute temperature and, to first order, free of I0, VTH and I_REF.
 
-The integrator charges a 4.58 pF MIM capacitor with a copy of I_OUT until VINT reaches VH
+The integrator charges a 4.52 pF MIM capacitor with a copy of I_OUT until VINT reaches VH
 (VREFC, 0.8 V), then discharges it to VL (0.4 V). Source and sink copies always conduct, and
 the latch only steers them between VINT and an idle node that the OTA holds at VINT. DIR, the
 latch output, toggles twice a period, so the logic counts both of its edges over a window of
-20,000 clocks (20 ms at 1 MHz), which gives about 4 counts per kelvin after trim. ROT swaps
-MB1 with MB2 halfway through each window, so their offset cancels to first order.
+20,000 clocks (20 ms at 1 MHz), which gives about 4 counts per kelvin after trim.
+
+In weak inversion an offset anywhere in the path that forms I_D2 − I_D1 acts on ΔV, which is
+only about 8 mV. ROT, which the logic inverts halfway through each window, therefore
+exchanges MB1 with MB2 and the diode with the output device of all three mirrors of that
+path, and it chops both comparators (inputs and first-stage drains), so each of these
+offsets changes sign at mid-window and cancels to first order in the count.
 
 ### Pins
 
@@ -93,30 +99,58 @@ Rows whose part comes later (the converter model and its agreement, the trim err
 logic bench, the reset test and the OpenROAD flow) are not measured, and stand with every
 unmet row on `signoff/pending`, which CI prints.
 
+## Layout
+
+The ladder and the core are drawn by Magic Tcl scripts (layout/thermo_ladder.tcl and
+layout/thermo_core.tcl) from the kit's device generators, wired in the script. `make layout`
+writes their GDS and `make extracted` the netlists that every bench simulates. Each block has
+its own sign-off configuration (signoff/ladder.toml and signoff/core.toml) with DRC, LVS and
+one row on that block alone.
+
+| Block | Size | Drawing |
+|---|---|---|
+| thermo_ladder | 408 × 308 µm | ![thermo_ladder](doc/img/thermo_ladder.png) |
+| thermo_core | 347 × 322 µm | ![thermo_core](doc/img/thermo_core.png) |
+
+In the core, each pair that ROT exchanges sits in a common-centroid quad, the loop and bias
+units form one common-centroid array with dummies, and the compensation MIM capacitors lie
+over the nfets. The ladder's segments stand side by side in rows with end dummies, and the
+metal links between them are short and wide and carried in the ladder's schematic as
+res_generic_m1 devices. The pictures come from the GDS (`make image`).
+
 ## Running it
 
 The project needs these tools on PATH: `signoff` (the sign-off command; its last line is the
-verdict, and only SIGNOFF PASS is signed off), ngspice 45 with XSPICE and d_cosim, Verilator,
-Yosys, Icarus Verilog, and tclsh 8.6 with tcllib. The sky130A kit must be under `$PDK_ROOT`.
+verdict, and only SIGNOFF PASS is signed off), ngspice 45 with XSPICE and d_cosim, Magic,
+Verilator, Yosys, Icarus Verilog, and tclsh 8.6 with tcllib. The sky130A kit must be under
+`$PDK_ROOT`.
 
 The main job is one whole-circuit conversion at tt, with the logic in d_cosim over a
 250-clock window. It prints the logic's count and the pulse frequency:
 
     make convert
 
-The tests of the project's own measurement code and logic, ending with a line
-"N passed, N failed":
+The tests of the project's own measurement code, generators and logic, ending with a line
+"N passed, N failed" (a test file that fails to load fails the run):
 
     make test
 
-`make all` builds the Verilator libraries for d_cosim and the gate-level netlist of the logic
-on sky130_fd_sc_hd. One bench at one corner, while designing:
+`make all` builds the Verilator libraries for d_cosim, the gate-level netlist of the logic
+on sky130_fd_sc_hd, the generated netlists, the layouts and their extracted netlists. One
+bench at one corner, while designing:
 
     signoff sim signoff/thermo.toml core --corner tt
 
-`.ci/run` installs what it needs, builds everything, runs the tests and then
-`signoff run signoff/thermo.toml`. It took 16 minutes on 8 cores (76 CPU minutes), of
-which the supply-current bench, a single run of about 15 minutes, sets the length.
+`.ci/run` installs what it needs, builds everything, runs the tests and then `signoff run`
+on signoff/thermo.toml, signoff/ladder.toml and signoff/core.toml.
+
+These runs are longer than CI allows and are make targets. Their records are committed:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make trim-cover` | rows trim_cover_slow and trim_cover_fast, 8 mismatch samples at each corner | doc/trim_cover_runs.rst |
+| `make crossings` | each block's shortest bench at six crossings of process, supply, temperature and passives | doc/crossing_runs.rst, doc/crossings.rst |
+| `make core-mismatch` | the core alone on 16 fixed seeds at tt, with and without the full rotation | doc/core_mismatch.rst |
 
 ## Layout of the repository
 
@@ -125,8 +159,10 @@ which the supply-current bench, a single run of about 15 minutes, sets the lengt
 | spice/ | one subcircuit per block, and thermo_analog, the analog top that the benches include |
 | rtl/ | thermo_ctrl and its d_cosim wrapper |
 | synth/ | the Yosys script for the gate-level netlist |
+| layout/ | the Magic scripts that draw the ladder and the core |
 | benches/ | ngspice decks, one per bench, and their shared drivers in benches/lib |
 | tcl/ | the benches' measurement scripts and the make targets' scripts |
 | tests/ | tcltest cases, their inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | the design review table and a note on each design failure met |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
+| sweeps/ | the rows that run outside CI, added to the sign-off configuration by their make target |
+| doc/ | the design review table, the records of the runs outside CI, the pictures in doc/img, and a note on each design failure met in doc/notes |
