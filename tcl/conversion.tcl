@@ -124,8 +124,10 @@ proc conversion::meanOverPeriod {times currents edges settle minimumClocks clock
     }
     set from [lindex $after 0]
     set to [lindex $after 2]
+    # The bench's DIR edges can land on clock edges, so a period of exactly
+    # 32 clocks must not fail on rounding
     set clocks [expr {($to - $from) / $clockPeriod}]
-    if {$clocks < $minimumClocks} {
+    if {$clocks < $minimumClocks * (1.0 - 1e-9)} {
         error "the DIR period holds [format %.1f $clocks] clocks, fewer than $minimumClocks"
     }
     return [list [wave::mean $times $currents $from $to] [expr {$to - $from}]]
