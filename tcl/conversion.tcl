@@ -124,10 +124,11 @@ proc conversion::meanOverPeriod {times currents edges settle minimumClocks clock
     }
     set from [lindex $after 0]
     set to [lindex $after 2]
-    # The bench's DIR edges can land on clock edges, so a period of exactly
-    # 32 clocks must not fail on rounding
+    # In the current bench DIR switches on the steps that the clock edges
+    # force, so a period of 32 clocks can read a few ps short. A shortfall of
+    # up to 1 ns counts as whole clocks.
     set clocks [expr {($to - $from) / $clockPeriod}]
-    if {$clocks < $minimumClocks * (1.0 - 1e-9)} {
+    if {($to - $from) + 1e-9 < $minimumClocks * $clockPeriod} {
         error "the DIR period holds [format %.1f $clocks] clocks, fewer than $minimumClocks"
     }
     return [list [wave::mean $times $currents $from $to] [expr {$to - $from}]]

@@ -133,12 +133,12 @@ test conversion-current-2 {a period shorter than the clocks asked for fails} -bo
     conversion::meanOverPeriod $times $currents $edges 10e-6 40 1e-6
 } -returnCodes error -result {the DIR period holds 38.0 clocks, fewer than 40}
 
-test conversion-current-4 {a period of exactly the clocks asked for passes, one a clock short fails} -body {
+test conversion-current-4 {a period 11 ps short of the clocks asked for passes, one 2 ns short fails} -body {
     set times {0 100e-6}
     set currents {3e-6 3e-6}
-    lassign [conversion::meanOverPeriod $times $currents {16.5847e-6 32.5847e-6 48.5847e-6} 10e-6 32 1e-6] mean period
+    lassign [conversion::meanOverPeriod $times $currents {16.584738e-6 32.584736e-6 48.584727e-6} 10e-6 32 1e-6] mean period
     list [near $mean 3e-6 1e-12] [near $period 32e-6] \
-        [catch {conversion::meanOverPeriod $times $currents {16.5847e-6 32.0847e-6 47.5847e-6} 10e-6 32 1e-6}]
+        [catch {conversion::meanOverPeriod $times $currents {16.5847e-6 32.5847e-6 48.5827e-6} 10e-6 32 1e-6}]
 } -result {1 1 1}
 
 test conversion-current-3 {no whole period after the settle fails} -body {
