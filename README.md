@@ -66,38 +66,60 @@ carries the raw count that the trim procedure reads.
 
 ## Results
 
-Every figure below comes from the schematic netlists (with junction areas and estimated
-wire loads), simulated in ngspice by `signoff run signoff/thermo.toml` on 2026-12-23, the
-CI run of this version. No figure comes from an extracted layout or from the model yet. The
-rows are the specification's. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −20 °C,
-resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 °C, low).
+Every figure below comes from `signoff run signoff/thermo.toml` in the `.ci/run` of commit
+08faf7c on 2026-12-24, which took 22 minutes on 8 cores. The ladder and the core are
+simulated from their extracted layouts and every other block from its schematic. The rows
+are the specification's and the project's own. Corners are tt (1.8 V, 27 °C), ss_cold (ss,
+1.62 V, −20 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 °C, low). "Worst"
+is the figure nearest its limit, at the corner named under "Where". Rows not measured come
+with a later part and stand on `signoff/pending`, which CI prints, as does the ladder's
+coefficient, which three recorded attempts showed out of reach with the kit's resistors.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| I_OUT nonlinearity, −20 to 100 °C (core) | ≤ 0.8 °C | 0.279 | 0.215 | 0.366 | met on the schematic; the extracted core is not drawn yet |
-| Ladder first-order coefficient (ladder) | ±200 ppm/K | +225.9 | +227.4 | +222.6 | missed, first recorded attempt |
-| Untrimmed slope, mean ±3σ of 8 samples (spread) | ±30% | −28.9 to +27.5 | −35.6 to −5.4 | −9.2 to +66.1 | missed at ss_cold and ff_hot |
-| Trim reach down at 27 °C (trim) | ≤ −40% | −40.49 | −40.92 | −40.04 | met |
-| Trim reach up at 27 °C (trim) | ≥ +40% | +41.92 | +42.43 | +41.31 | met |
-| Largest trim step at 27 °C (trim) | ≤ 0.7% | 0.690 | 0.697 | 0.682 | met |
-| Supply shift, 1.62 to 1.98 V (supply) | ≤ 1.0 °C | 0.62 | 0.59 | 0.62 | met |
-| OTA phase margin, worse window end (ota) | ≥ 55° | 68.5 | 70.0 | 67.1 | met |
-| Supply current with the logic clocked (current) | ≤ 6 µA | 3.17 | | | met |
-| Logic count against DIR edges (whole) | ±1 count | 0 | 0 | 0 | met (conversion_typical and conversion) |
-| Reset release to second toggle (startup) | ≤ 200 µs | 31.2 | 45.8 | 19.7 | met |
-| VH comparator delay, the project's row (comparator) | ≤ 150 ns | 143.9 | 152.2 | 121.7 | missed at ss_cold |
-| VL comparator delay, the project's row (comparator) | ≤ 150 ns | 140.2 | 165.2 | 41.4 | missed at ss_cold |
-| Comparator delay change over the supply (comparator) | ≤ 5 ns | 1.69 | 3.65 | 2.83 | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| I_OUT nonlinearity, -20 to 100 °C, against its least-squares line (extracted core) | at most 0.8 | 0.3408 | °C | ff_hot | 0.1916 | 0.3408 | met on the schematic |
+| Ladder first-order temperature coefficient, -20 to 100 °C, worst of lowest, centre and highest trim codes | at least -200, at most 200 | 219.05 | ppm/K | ss_cold | 214.07 | 219.05 | missed |
+| Untrimmed pulse-frequency slope at 27 °C against the design target, mean ±3σ of mismatch at each corner | at least -30, at most 30 | 25.817 | % | ff_hot, 3sigma of 8 samples | -24.158 | 25.817 | met on the schematic |
+| Lowest gain that the trim word reaches, against the design-centre code, 27 °C | at most -40 | -40.051 | % | ff_hot temp=27 | -40.911 | -40.051 | met on the schematic |
+| Highest gain that the trim word reaches, against the design-centre code, 27 °C | at least 40 | 41.363 | % | ff_hot temp=27 | 41.363 | 42.407 | met on the schematic |
+| Largest gain step between adjacent trim codes, 27 °C | at most 0.7 | 0.6965 | % | ss_cold temp=27 | 0.6825 | 0.6965 | met on the schematic |
+| Error after two-point trim at 0 and 85 °C, 20 ms conversion, -20 to 100 °C (model, every mismatch sample) | at most 1.5 |  | °C |  |  |  | not measured |
+| Pulse-frequency change from 1.62 to 1.98 V, as equivalent temperature (whole circuit) | at most 1 | 0.90777 | °C | ff_hot | 0.69989 | 0.90777 | met on the schematic |
+| Buffer OTA phase margin in unity gain with its integrator load, worse of the two window ends | at least 55 | 67.13 | deg | ff_hot | 67.13 | 72.39 | met on the schematic |
+| Phase margin of the core's local feedback loops at nodes b and d, worst of both ROT states and trim codes 0, 76 and 127 | at least 45 | 54.59 | deg | ff_hot | 54.59 | 60.67 | met on the schematic |
+| Supply current, whole circuit with the logic clocked at 1 MHz, bench references excluded | at most 6 | 3.357 | uA | tt | 3.357 | 3.357 | met on the schematic |
+| Logic count over its window against the integrator toggles in that window (whole circuit, typical) | at least -1, at most 1 | 0 | counts | tt | 0 | 0 | met on the schematic |
+| Logic count over its window against the integrator toggles in that window (whole circuit) | at least -1, at most 1 | 0 | counts | tt | 0 | 0 | met on the schematic |
+| Time from reset release, after the minimum reset hold that follows power-up, to the second integrator toggle; at most 1% of a 20 ms conversion | at most 200 | 89.099 | us | ss_cold | 19.58 | 89.099 | met on the schematic |
+| Real-number model against transistors on pulse frequency | at least -0.5, at most 0.5 |  | % |  |  |  | not measured |
+| Failed checks of the self-checking logic bench around the converter model | at most 0 |  | checks |  |  |  | not measured |
+| Conversions that the logic bench checked | at least 16 |  | conversions |  |  |  | not measured |
+| Output bits unknown after reset | at most 0 |  | bits |  |  |  | not measured |
+| Output bits that the reset test checked | at least 14 |  | bits |  |  |  | not measured |
+| Routing and antenna violations of the logic after the stock flow | at most 0 |  | count |  |  |  | not measured |
+| Worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Error after two-point trim within ±0.8 °C (model) | at most 0.8 |  | °C |  |  |  | not measured (stretch) |
+| Temperature step of one count in a 20 ms conversion, after trim (model) | at most 0.1 |  | °C |  |  |  | not measured (stretch) |
+| Highest crossover of the core's local loops at b and d, over both ROT states and trim codes 0, 76 and 127 | at most 100000 | 60230 | Hz | ss_cold | 52520 | 60230 | met on the schematic |
+| VH comparator delay to the latch input on the corner's own integrator ramp, worse of the two ROT states at 1.62 and 1.98 V | at most 150 | 147.83 | ns | ss_cold | 98.62 | 147.83 | met on the schematic |
+| VL comparator delay to the latch input on the corner's own integrator ramp, worse of the two ROT states at 1.62 and 1.98 V | at most 150 | 126.95 | ns | ss_cold | 85.29 | 126.95 | met on the schematic |
+| Largest change of either comparator's delay from 1.62 to 1.98 V in either ROT state, on the corner's own integrator ramp | at most 5 | 2.84 | ns | ss_cold | 2.11 | 2.84 | met on the schematic |
+| Systematic trip offset of the worse comparator on a 0.27 mV/us ramp, mean of the two ROT states, worse of 1.62 and 1.98 V, positive when late | at least -2, at most 2 | -1.245 | mV | ff_hot | -1.245 | 0.085 | met on the schematic |
+| Shift of the mean trip point of the two ROT states on a 1.6 mV/us ramp when a 10 mV threshold offset is planted on the VINT-side input device, against a pair as built, worse comparator, 1.62 V | at least -0.5, at most 0.5 | -0.018 | mV | ff_hot | -0.018 | 0.005 | met on the schematic |
+| Output falls of both comparators at 1.62 and 1.98 V while ROT toggles twice each way with VINT held 3 mV on the inactive side | at most 0 | 0 | trips | tt | 0 | 0 | met on the schematic |
+| Supply current of the worse comparator with VINT at 0.6 V, bias, switches, blanking and ROT inverter included, averaged over 18 us with four ROT toggles | at most 0.5 | 0.4985 | uA | tt | 0.4985 | 0.4985 | met on the schematic |
+| Pulse frequency from the logic's count, typical corner, within 25% of the design's frequency | at least 22800, at most 38000 | 32000 | Hz | tt | 32000 | 32000 | met on the schematic |
+| Pulse frequency from the logic's count, slow corner, within 25% of the design's frequency | at least 15700, at most 26100 | 22000 | Hz | ss_cold | 22000 | 22000 | met on the schematic |
+| Pulse frequency from the logic's count, fast corner, within 25% of the design's frequency | at least 35700, at most 59500 | 48000 | Hz | ff_hot | 48000 | 48000 | met on the schematic |
+| Toggles of the core's inverted ROT in each window of the logic, the reported one and the one before | at least 1, at most 1 | 1 | toggles | tt | 1 | 1 | met on the schematic |
 
-The untrimmed pulse frequency at code 76 is 30.1 kHz at 22 °C and 31.1 kHz at 32 °C at tt
-(96.3 Hz/K, 3.7% below the 100 Hz/K target). That comes from the spread bench run with no
-mismatch, `signoff sim signoff/thermo.toml spread --corner tt --samples 0`, on the
-schematic. In the CI run the whole-circuit benches count 15, 11 and 24 DIR edges in their
-250 µs window at tt, ss_cold and ff_hot.
-
-Rows whose part comes later (the converter model and its agreement, the trim error, the
-logic bench, the reset test and the OpenROAD flow) are not measured, and stand with every
-unmet row on `signoff/pending`, which CI prints.
+The trim-cover rows run outside CI (`make trim-cover`): the slope at code 127 reads
+107.43 Hz/K at ss_cold (mean −3σ, at least 100) and at code 0 75.75 Hz/K at ff_hot (mean +3σ,
+at most 100). The crossing runs (`make crossings`) meet every row except the VH comparator's
+delay at ss, 1.62 V and 100 °C (156.7 ns), which stands on the pending list.
 
 ## Layout
 
