@@ -9,20 +9,31 @@ namespace eval ctrlTest {
     # Checks of tests/cases/ctrl_tb.sv, in the order that it prints them
     variable checks {
         reset_outputs_zero       {dout, valid and rot are 0 at time 0, during reset and at once on a reset}
-        outputs_known            {no output is ever unknown}
+        outputs_known            {no output of any instance is ever unknown}
         first_window_skipped     {the first window after reset is not reported}
         both_edges_counted       {a window with 5 rising and 5 falling DIR edges reads 10}
         boundary_edge_once       {an edge on a window's last clock counts in exactly one window, at every phase}
         valid_one_clock          {valid is high for exactly one clock}
         valid_period             {reports come exactly one window apart}
-        rot_half_window          {rot toggles once a window, half a window before each report}
-        negative_reading         {10 edges less an offset of 25 read -15 in two's complement}
-        positive_reading         {10 edges less an offset of 3 read 7}
+        rot_half_window          {rot toggles once a window, half a window before the window's end}
+        negative_reading         {10 edges less an offset of 25 read the corrected negative D in two's complement}
+        positive_reading         {10 edges less an offset of 3 read the corrected positive D}
         saturation               {4200 edges in a window read 4095}
-        saturation_before_offset {the count saturates before the offset is taken off (4200 less 95 reads 4000)}
+        saturation_before_offset {the count saturates before the offset is taken off (4200 less 95 is D = 4000)}
         trim_change_restarts     {a trim change restarts the window and skips the next report}
         trim_window_complete     {the first reported window after a trim change loses no edge}
         sync_latency             {a DIR edge reaches the count 3 clocks later, through two synchronizer flops}
+        trim_change_last_clock   {a trim change acting on a window's last clock drops that window and skips the next report}
+        trim_change_first_clock  {a trim change acting on a window's first clock restarts it and skips its report}
+        correction_model         {every reading of seven constants at 15 values of D matches D + floor(K*D*(D-340) + 1/2), saturated}
+        correction_positive_d    {known answers at D = 100 and 1000 for K = -150/2**20 and +150/2**20}
+        correction_negative_d    {known answers at D = -100 and -1000 for K = -150/2**20 and +150/2**20}
+        correction_trim_points   {D = 0 and D = 340 read unchanged whatever K is}
+        correction_rounding      {a negative product rounds down, not toward 0, and an exact half rounds up}
+        correction_width         {K = +-2**15/2**40 at D = -4094 keeps every bit of the product}
+        correction_bypass        {with offset 0 the reading is the raw count for every K}
+        saturation_top           {a corrected reading above 4095 reads 4095}
+        saturation_bottom        {a corrected reading below -4096 reads -4096}
     }
 }
 
