@@ -8,13 +8,14 @@
 .param clock_period=1u
 .param step=50n
 .param window_cycles=250
-* Reset, one unreported window, one reported window and two clocks to read it
-.param stop_time={reset_hold + (2*window_cycles + 4)*clock_period}
+* Reset, the trim restart three clocks after release, one unreported window,
+* one reported window, the report a clock later and two clocks to read it
+.param stop_time={reset_hold + (2*window_cycles + 6)*clock_period}
 
 vdd vdd 0 {vdd}
 xrefs iref vrefc bench_refs
 xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 bench_trim code=76 level={vdd}
-* DOUT is count - OFFSET, and the counts at the corners lie from 11 to 24, so
+* D is count - OFFSET, and the counts at the corners lie from 11 to 24, so
 * 20 makes DOUT change sign over the corners and leaves a dropped or added
 * offset far outside the row's +-1 count
 xoffset off0 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 bench_offset code=20 level={vdd}

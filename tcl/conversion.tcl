@@ -15,27 +15,33 @@ proc conversion::edgesIn {edges from to} {
     return $inside
 }
 
-# Logic count against DIR edges for each reported window. A window ends at
-# a VALID rise; the logic saw each DIR edge latency seconds after it
-# happened, so the deck's window is shifted back by that much. Returns the
-# list of (logic count - deck count).
-proc conversion::countErrors {edges validTimes counts window latency minimumEdges} {
+# DIR edges in each reported window. A window ends at a VALID rise; the
+# logic saw each DIR edge latency seconds after it happened, so the deck's
+# window is shifted back by that much.
+proc conversion::windowEdges {edges validTimes window latency minimumEdges} {
     if {[llength $validTimes] == 0} {
         error "the logic reported no window"
     }
-    if {[llength $validTimes] != [llength $counts]} {
-        error "[llength $validTimes] VALID pulses against [llength $counts] counts"
-    }
-    set errors {}
-    foreach end $validTimes count $counts {
+    set counts {}
+    foreach end $validTimes {
         set stop [expr {$end - $latency}]
         set seen [llength [edgesIn $edges [expr {$stop - $window}] $stop]]
         if {$seen < $minimumEdges} {
             error "only $seen DIR edges in the window ending at $end s, fewer than $minimumEdges"
         }
-        lappend errors [expr {$count - $seen}]
+        lappend counts $seen
     }
-    return $errors
+    return $counts
+}
+
+# Logic count against DIR edges for each reported window. Returns the list
+# of (logic count - deck count).
+proc conversion::countErrors {edges validTimes counts window latency minimumEdges} {
+    set seen [windowEdges $edges $validTimes $window $latency $minimumEdges]
+    if {[llength $validTimes] != [llength $counts]} {
+        error "[llength $validTimes] VALID pulses against [llength $counts] counts"
+    }
+    return [lmap count $counts deck $seen {expr {$count - $deck}}]
 }
 
 # Fail where two DIR edges lie closer than minimum seconds: DIR chattered,

@@ -4,11 +4,14 @@
 
 source [file join [file dirname [info script]] conversion.tcl]
 source [file join [file dirname [info script]] post.tcl]
+source [file join [file dirname [info script]] curvature.tcl]
 
+set root [file dirname [file dirname [file normalize [info script]]]]
 set clockPeriod 1e-6
 set windowCycles 250
-# dir through two synchronizer flops and the edge register
-set latencyCycles 3
+# dir through two synchronizer flops and the edge register, and the report
+# one clock after the window's last clock
+set latencyCycles 4
 set minimumEdges 6
 # DIR edges closer than this are chatter
 set minimumSpacing 1e-6
@@ -86,17 +89,22 @@ proc whole {} {
     set valids [edgesOf $data v(valid) $level rise]
     set window [expr {$::windowCycles * $::clockPeriod}]
 
-    # DOUT is count - OFFSET, so the count is DOUT plus the OFFSET on the pins
+    # DOUT is the corrected count - OFFSET. The count is the one nearest the
+    # deck's own that gives this DOUT with the OFFSET on the pins, through
+    # the design's own curvature constant.
+    set latency [expr {$::latencyCycles * $::clockPeriod}]
+    set deckCounts [conversion::windowEdges $edges $valids $window $latency $::minimumEdges]
+    lassign [curvature::constant [file join $::root rtl thermo_ctrl.sv]] numerator shift
     set counts {}
     set lines {}
-    foreach t $valids {
+    foreach t $valids deckCount $deckCounts {
         set sample [expr {$t + 0.5 * $::clockPeriod}]
         set offset [wordAt $data off 12 $sample $level 0]
         set dout [wordAt $data dout 13 $sample $level]
-        lappend counts [expr {$dout + $offset}]
+        lappend counts [curvature::count $dout $offset $numerator $shift $deckCount]
         lappend lines "dout = $dout" "offset = $offset"
     }
-    set errors [conversion::countErrors $edges $valids $counts $window [expr {$::latencyCycles * $::clockPeriod}] $::minimumEdges]
+    set errors [conversion::countErrors $edges $valids $counts $window $latency $::minimumEdges]
     foreach error $errors count $counts {
         lappend lines "count_error = $error" "count = $count" "freq_hz = [expr {0.5 * $count / $window}]"
     }

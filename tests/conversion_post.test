@@ -52,8 +52,8 @@ proc figure {output name} {
     return $value
 }
 
-# The whole bench: DIR every 16 us, VALID at 521.5 us with DOUT = count -
-# offset, OFFSET on its pins, and the core's ROT toggling at the given times
+# The whole bench: DIR every 16 us, VALID at 521.5 us with a given DOUT,
+# OFFSET on its pins, and the core's ROT toggling at the given times
 proc wholeCase {folder spacing dout offset {rotToggles {146e-6 396e-6}}} {
     file mkdir $folder
     set stop 560e-6
@@ -96,42 +96,54 @@ proc figures {output name} {
 
 source [file join $root tcl wave.tcl]
 
-# Edges at 10 + 16k us; the window read at 521.5 us with three clocks of latency is [268.5, 518.5) us
-set wholeEdges [llength [lmap t [evenToggles 10e-6 16e-6 560e-6] {expr {$t >= 268.5e-6 && $t < 518.5e-6 ? 1 : [continue]}}]]
+# Edges at 10 + 16k us; the window read at 521.5 us with four clocks of latency is [267.5, 517.5) us
+set wholeEdges [llength [lmap t [evenToggles 10e-6 16e-6 560e-6] {expr {$t >= 267.5e-6 && $t < 517.5e-6 ? 1 : [continue]}}]]
+
+# DOUT of a count less 20, through the design's own curvature constant
+source [file join $root tcl curvature.tcl]
+proc doutOf {count} {
+    lassign [curvature::constant [file join $::root rtl thermo_ctrl.sv]] numerator shift
+    return [curvature::reading $count 20 $numerator $shift]
+}
 
 test post-whole-1 {DOUT below zero plus OFFSET gives the exact count} -body {
     set folder [makeDirectory post_whole_exact]
-    wholeCase $folder 16e-6 [expr {$wholeEdges - 20}] 20
+    wholeCase $folder 16e-6 [doutOf $wholeEdges] 20
     lassign [runPost whole $folder] code output
-    list $code [figure $output count_error] [figure $output count] [figure $output dout] [figure $output offset]
-} -result [list 0 0 $wholeEdges [expr {$wholeEdges - 20}] 20]
+    list $code [figure $output count_error] [figure $output count] [expr {[figure $output dout] == [doutOf $wholeEdges]}] \
+        [figure $output offset]
+} -result [list 0 0 $wholeEdges 1 20]
 
+# A dropped or added OFFSET of 20 is off by about 20 or 40 counts, less the
+# few counts of correction at these small D
 test post-whole-2 {a dropped OFFSET is caught} -body {
     set folder [makeDirectory post_whole_dropped]
     wholeCase $folder 16e-6 $wholeEdges 20
     lassign [runPost whole $folder] code output
-    list $code [figure $output count_error]
-} -result {0 20}
+    set error [figure $output count_error]
+    list $code [expr {$error >= 15 && $error <= 25}]
+} -result {0 1}
 
 test post-whole-3 {an OFFSET added instead of subtracted is caught} -body {
     set folder [makeDirectory post_whole_sign]
     wholeCase $folder 16e-6 [expr {$wholeEdges + 20}] 20
     lassign [runPost whole $folder] code output
-    list $code [figure $output count_error]
-} -result {0 40}
+    set error [figure $output count_error]
+    list $code [expr {$error >= 35 && $error <= 45}]
+} -result {0 1}
 
 test post-whole-4 {a doubled count is caught} -body {
     set folder [makeDirectory post_whole_double]
-    wholeCase $folder 16e-6 [expr {2 * $wholeEdges - 20}] 20
+    wholeCase $folder 16e-6 [doutOf [expr {2 * $wholeEdges}]] 20
     lassign [runPost whole $folder] code output
     list $code [figure $output count_error]
 } -result [list 0 $wholeEdges]
 
 test post-whole-5 {the frequency follows the count, so 40% of it reads 40%} -body {
     set fast [makeDirectory post_whole_fast]
-    wholeCase $fast 16e-6 [expr {$wholeEdges - 20}] 20
+    wholeCase $fast 16e-6 [doutOf $wholeEdges] 20
     set slow [makeDirectory post_whole_slow]
-    wholeCase $slow 40e-6 [expr {int($wholeEdges * 0.4) - 20}] 20
+    wholeCase $slow 40e-6 [doutOf [expr {int($wholeEdges * 0.4)}]] 20
     set f1 [figure [lindex [runPost whole $fast] 1] freq_hz]
     set f2 [figure [lindex [runPost whole $slow] 1] freq_hz]
     list [format %.0f $f1] [format %.0f $f2]
@@ -139,15 +151,15 @@ test post-whole-5 {the frequency follows the count, so 40% of it reads 40%} -bod
 
 test post-whole-6 {ROT toggles once in each window} -body {
     set folder [makeDirectory post_whole_rot]
-    wholeCase $folder 16e-6 [expr {$wholeEdges - 20}] 20
+    wholeCase $folder 16e-6 [doutOf $wholeEdges] 20
     figures [lindex [runPost whole $folder] 1] rot_toggles
 } -result {1 1}
 
 test post-whole-7 {ROT that never reaches the core or toggles twice is seen} -body {
     set still [makeDirectory post_whole_rot_still]
-    wholeCase $still 16e-6 [expr {$wholeEdges - 20}] 20 {}
+    wholeCase $still 16e-6 [doutOf $wholeEdges] 20 {}
     set twice [makeDirectory post_whole_rot_twice]
-    wholeCase $twice 16e-6 [expr {$wholeEdges - 20}] 20 {146e-6 396e-6 400e-6}
+    wholeCase $twice 16e-6 [doutOf $wholeEdges] 20 {146e-6 396e-6 400e-6}
     list [figures [lindex [runPost whole $still] 1] rot_toggles] [figures [lindex [runPost whole $twice] 1] rot_toggles]
 } -result {{0 0} {1 2}}
 
@@ -166,7 +178,7 @@ test post-whole-9 {a missing file fails} -body {
 
 test post-whole-10 {a file without the core's ROT fails} -body {
     set folder [makeDirectory post_whole_no_rot]
-    wholeCase $folder 16e-6 [expr {$wholeEdges - 20}] 20
+    wholeCase $folder 16e-6 [doutOf $wholeEdges] 20
     set stream [open [file join $folder whole.txt]]
     set text [read $stream]
     close $stream

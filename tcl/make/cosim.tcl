@@ -23,8 +23,11 @@ file delete -force $work
 file mkdir $work
 file delete $output
 
+# An asynchronous reset acts only on a clock edge in Verilator's default
+# model, so a bench whose clock starts after reset release would report its
+# first window. --x-initial-edge makes the reset act at once.
 set command [list ngspice vlnggen -- -GWINDOW_CYCLES=$window --top-module thermo_ctrl_cosim \
-    --build-jobs 2 {*}$sources]
+    --x-initial-edge --build-jobs 2 {*}$sources]
 set log $work/build.log
 cd $work
 catch {exec {*}$command >& $log}
