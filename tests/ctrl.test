@@ -77,5 +77,62 @@ test ctrl-cosim-lint {the d_cosim wrapper passes Verilator's lint at both window
     return clean
 } -result clean
 
+# The synthesis front end must read the design as the simulators do, so a
+# generic netlist from Yosys's read_verilog, as synth/thermo_ctrl.tcl reads
+# the RTL, is simulated with 16-clock windows and compared with the model.
+source [file join $ctrlTest::root tcl curvature.tcl]
+
+proc ctrlTest::netlistOutput {} {
+    variable root
+    variable work
+    file mkdir $work
+    set netlist [file join $work thermo_ctrl_16.v]
+    set image [file join $work ctrl_netlist_tb.vvp]
+    file delete $netlist $image
+    exec env TMPDIR=$work yosys -q -p "read_verilog -sv [file join $root rtl thermo_ctrl.sv];\
+        chparam -set WINDOW_CYCLES 16 thermo_ctrl; synth -top thermo_ctrl -flatten; write_verilog -noattr $netlist" 2>@1
+    set cells [file join [exec yosys-config --datdir] simcells.v]
+    exec iverilog -g2012 -o $image -s ctrl_netlist_tb [file join $root tests cases ctrl_netlist_tb.sv] $netlist $cells 2>@1
+    return [exec vvp -n $image]
+}
+
+# Number of readings that match the model; a reading off the model or an
+# unparsed line is an error
+proc ctrlTest::netlistReadings {output} {
+    variable root
+    lassign [curvature::constant [file join $root rtl thermo_ctrl.sv]] numerator shift
+    if {![regexp -line {^done$} $output]} {
+        error "the netlist testbench did not finish"
+    }
+    set matched 0
+    foreach line [split $output \n] {
+        if {$line eq "done" || [string match {*$finish called*} $line]} continue
+        if {![regexp {^reading count (\d+) offset (\d+) dout (-?\d+)$} $line -> count offset dout]} {
+            error "unparsed line '$line'"
+        }
+        set wanted [curvature::reading $count $offset $numerator $shift]
+        if {$dout != $wanted} {
+            error "count $count less $offset read $dout, not $wanted"
+        }
+        incr matched
+    }
+    return $matched
+}
+
+set ctrlTest::netlistOutput ""
+test ctrl-netlist {a netlist from Yosys reads as the model at 14 points} -body {
+    set ctrlTest::netlistOutput [ctrlTest::netlistOutput]
+    ctrlTest::netlistReadings $ctrlTest::netlistOutput
+} -result 14
+
+test ctrl-netlist-wrong {a reading off the model fails} -body {
+    ctrlTest::netlistReadings [regsub -line {^reading count 0 offset 1000 dout \S+$} $ctrlTest::netlistOutput \
+        "reading count 0 offset 1000 dout -1000"]
+} -returnCodes error -match glob -result {count 0 less 1000 read -1000, not *}
+
+test ctrl-netlist-garbled {an unparsed line fails} -body {
+    ctrlTest::netlistReadings [string map {"offset 100 " "offset 1OO "} $ctrlTest::netlistOutput]
+} -returnCodes error -match glob -result {unparsed line *}
+
 file delete -force $ctrlTest::work
 cleanupTests

@@ -23,7 +23,9 @@ sized signed literal, ``-44'sd4096``, are both read correctly.
 Fix
 ---
 
-The limit is written as ``SCALED_BITS'(-4096)``. Note that the RTL testbench
-cannot catch a front end's misreading like this one, so after a change of
-constants the synthesized netlist should be simulated against the RTL, as was
-done here with Yosys's generic cells.
+The limit is written as ``SCALED_BITS'(-4096)``. The RTL testbench cannot
+catch a front end's misreading like this one, so the ctrl-netlist test
+synthesizes a 16-clock build with ``read_verilog -sv``, as the synthesis script
+reads the RTL, simulates Yosys's generic netlist in Icarus and compares 14
+readings with the model. With the negated cast put back it fails at once
+(count 0 less 1 read -4096, not -1).
