@@ -1,11 +1,11 @@
 // thermo_ctrl counts both edges of the integrator direction (dir) over windows
 // of WINDOW_CYCLES clocks and toggles rot halfway through each window. At a
-// window's end it registers D = count - offset and starts the next window on the
-// same clock, and one clock later it presents dout = D + round(K*D*(D - 340)),
-// with K = K_NUMERATOR / 2**K_SHIFT, and valid high for one clock. While offset
-// is 0 the correction is bypassed, so dout is the raw count that the trim
-// procedure reads, and the first window after reset or after a trim change,
-// which restarts the window, is never reported.
+// window's end it registers D = count - offset and starts the next window on
+// the same clock, and one clock later it presents dout = D + round(K*D*(D - 340)),
+// K = K_NUMERATOR / 2**K_SHIFT, with valid high for one clock. The correction is
+// bypassed while offset is 0, so that dout is the raw count that the trim
+// procedure reads. The first window after reset or after a trim change, which
+// restarts the window, is never reported.
 
 module thermo_ctrl #(
     parameter int WINDOW_CYCLES = 20000,
@@ -59,7 +59,8 @@ module thermo_ctrl #(
     logic signed [SCALED_BITS-1:0] scaled, correction, corrected;
     logic [12:0]                   result;
 
-    // Synchronizers. Only the second stage reads dir_meta and trim_meta.
+    // Synchronizers. The flow's constraints false-path dir and trim to
+    // dir_meta and trim_meta by name, and only the second stage reads them.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             dir_meta  <= 1'b0;
