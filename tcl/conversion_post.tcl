@@ -9,9 +9,10 @@ source [file join [file dirname [info script]] curvature.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 set clockPeriod 1e-6
 set windowCycles 250
-# dir through two synchronizer flops and the edge register, and the report
-# one clock after the window's last clock
-set latencyCycles 4
+# A DIR edge before one clock is counted two clocks later, through the
+# synchronizer and the edge register, and VALID rises one clock after the
+# window's last clock, so the window closes three clocks before VALID.
+set latencyCycles 3
 set minimumEdges 6
 # DIR edges closer than this are chatter
 set minimumSpacing 1e-6

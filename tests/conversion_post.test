@@ -54,10 +54,10 @@ proc figure {output name} {
 
 # The whole bench: DIR every 16 us, VALID at 521.5 us with a given DOUT,
 # OFFSET on its pins, and the core's ROT toggling at the given times
-proc wholeCase {folder spacing dout offset {rotToggles {146e-6 396e-6}}} {
+proc wholeCase {folder spacing dout offset {rotToggles {146e-6 396e-6}} {extraToggles {}}} {
     file mkdir $folder
     set stop 560e-6
-    set dirRows [squareRows [evenToggles 10e-6 $spacing $stop] $stop 1.8]
+    set dirRows [squareRows [lsort -real [concat [evenToggles 10e-6 $spacing $stop] $extraToggles]] $stop 1.8]
     set rotRows [squareRows $rotToggles $stop 1.8]
     set dirTimes [lmap row $dirRows {lindex $row 0}]
     set rotTimes [lmap row $rotRows {lindex $row 0}]
@@ -96,8 +96,8 @@ proc figures {output name} {
 
 source [file join $root tcl wave.tcl]
 
-# Edges at 10 + 16k us; the window read at 521.5 us with four clocks of latency is [267.5, 517.5) us
-set wholeEdges [llength [lmap t [evenToggles 10e-6 16e-6 560e-6] {expr {$t >= 267.5e-6 && $t < 517.5e-6 ? 1 : [continue]}}]]
+# Edges at 10 + 16k us; the window read at 521.5 us with three clocks of latency is [268.5, 518.5) us
+set wholeEdges [llength [lmap t [evenToggles 10e-6 16e-6 560e-6] {expr {$t >= 268.5e-6 && $t < 518.5e-6 ? 1 : [continue]}}]]
 
 # DOUT of a count less 20, through the design's own curvature constant
 source [file join $root tcl curvature.tcl]
@@ -148,6 +148,16 @@ test post-whole-5 {the frequency follows the count, so 40% of it reads 40%} -bod
     set f2 [figure [lindex [runPost whole $slow] 1] freq_hz]
     list [format %.0f $f1] [format %.0f $f2]
 } -result [list [format %.0f [expr {0.5 * $wholeEdges / 250e-6}]] [format %.0f [expr {0.5 * int($wholeEdges * 0.4) / 250e-6}]]]
+
+# Two more edges, 3.5 and 2.3 clocks before VALID: the logic counts the
+# first in this window and the second in the next, so a latency of 2 or 4
+# clocks reads one edge off
+test post-whole-latency {the window closes three clocks before VALID} -body {
+    set folder [makeDirectory post_whole_latency]
+    wholeCase $folder 16e-6 [doutOf [expr {$wholeEdges + 1}]] 20 {146e-6 396e-6} {518.0e-6 519.2e-6}
+    lassign [runPost whole $folder] code output
+    list $code [figure $output count_error] [figure $output count]
+} -result [list 0 0 [expr {$wholeEdges + 1}]]
 
 test post-whole-6 {ROT toggles once in each window} -body {
     set folder [makeDirectory post_whole_rot]
