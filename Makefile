@@ -6,13 +6,15 @@ MAGIC ?= magic
 
 CTRL_RTL := rtl/thermo_ctrl.sv rtl/thermo_ctrl_cosim.v
 COSIM := build/cosim/thermo_ctrl.so build/cosim/thermo_ctrl_short.so
-GATES := build/synth/thermo_ctrl_gates.spice
+FLOW_RESULTS := build/flow/results/sky130hd/thermo_ctrl/base
+FLOW_FINAL := $(FLOW_RESULTS)/6_final.odb
+GATES := build/routed/thermo_ctrl_gates.spice
 NETLISTS := build/gen/thermo_ladder.spice build/gen/thermo_tapmux.spice
 LAYOUTS := build/layout/thermo_ladder.gds build/layout/thermo_core.gds
 
-.PHONY: all cosim synth netlists layout extracted image test convert crossings trim-cover core-mismatch clean
+.PHONY: all cosim flow gates netlists layout extracted image test convert crossings trim-cover core-mismatch clean
 
-all: cosim synth netlists layout extracted
+all: cosim flow gates netlists layout extracted
 
 # Logic for d_cosim, full and short window
 cosim: $(COSIM)
@@ -23,14 +25,20 @@ build/cosim/thermo_ctrl.so: $(CTRL_RTL) tcl/make/cosim.tcl
 build/cosim/thermo_ctrl_short.so: $(CTRL_RTL) tcl/make/cosim.tcl
 	$(TCLSH) tcl/make/cosim.tcl 250 $@
 
-# Logic as kit cells for the supply-current bench
-synth: $(GATES)
+# Logic through the stock OpenROAD flow (make finish)
+flow: $(FLOW_FINAL)
 
-build/synth/thermo_ctrl.json: rtl/thermo_ctrl.sv synth/thermo_ctrl.tcl
-	TMPDIR=/tmp $(YOSYS) -q -c synth/thermo_ctrl.tcl
+$(FLOW_FINAL): rtl/thermo_ctrl.sv flow/config.mk flow/thermo_ctrl.sdc tcl/make/flow.tcl
+	$(TCLSH) tcl/make/flow.tcl build
 
-$(GATES): build/synth/thermo_ctrl.json tcl/make/gates.tcl
-	$(TCLSH) tcl/make/gates.tcl $< thermo_ctrl thermo_ctrl_gates $@
+# The routed logic as kit cells for the supply-current bench, ports in the RTL's order
+gates: $(GATES)
+
+build/routed/thermo_ctrl.json: $(FLOW_FINAL) tcl/make/routed.tcl
+	$(TCLSH) tcl/make/routed.tcl $(FLOW_RESULTS)/6_final.v $@
+
+$(GATES): build/routed/thermo_ctrl.json tcl/make/gates.tcl
+	$(TCLSH) tcl/make/gates.tcl $< thermo_ctrl thermo_ctrl_gates $@ "clk rst_n dir trim offset dout valid rot"
 
 # The generated block netlists, rebuilt for comparison with the committed ones
 netlists: $(NETLISTS)

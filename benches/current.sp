@@ -1,8 +1,7 @@
 * current: supply current of the whole circuit, logic as kit cells clocked at 1 MHz
 .include ../spice/thermo_analog.spice
-* The logic as kit cells. Only this include changes for the routed netlist,
-* which must define thermo_ctrl_gates with the same ports.
-.include ../build/synth/thermo_ctrl_gates.spice
+* The logic as the stock flow routed it, as kit cells with estimated wire loads
+.include ../build/routed/thermo_ctrl_gates.spice
 .include lib/pins.sp
 .include lib/transient.sp
 * Every clock edge costs some 40 steps across the flops, which sets this

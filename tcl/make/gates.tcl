@@ -1,6 +1,6 @@
 # Yosys JSON netlist to a SPICE subcircuit of kit cells
 #
-# usage: tclsh tcl/make/gates.tcl NETLIST.json TOP SUBCKT OUTPUT.spice
+# usage: tclsh tcl/make/gates.tcl NETLIST.json TOP SUBCKT OUTPUT.spice ?PORT_ORDER?
 
 package require json
 
@@ -9,17 +9,29 @@ proc fail {message} {
     exit 1
 }
 
-# Port order of every kit cell, from the kit's own SPICE
+# Port order of every kit cell, from the kit's own SPICE, and the cells
+# without devices (fill and tap cells)
 proc kitPins {path} {
+    global emptyCells
     if {[catch {open $path} stream]} {
         fail "can't read the kit's cell netlist $path"
     }
     set text [string map [list "\n+" " "] [read $stream]]
     close $stream
     set pins {}
+    set emptyCells {}
+    set name ""
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
             dict set pins $name [regexp -all -inline {\S+} $ports]
+            set devices 0
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            if {$name ne "" && $devices == 0} {
+                lappend emptyCells $name
+            }
+            set name ""
+        } elseif {[regexp {^[A-Za-z]} $line]} {
+            incr devices
         }
     }
     if {[dict size $pins] == 0} {
@@ -48,12 +60,12 @@ proc internalNet {name bit} {
     if {[regexp {^[A-Za-z]\w*(\[\d+\])?$} $name]} {
         return [string map {[ _ ] {}} $name]
     }
-    return net$bit
+    return bit$bit
 }
 
-lassign $argv jsonPath top subckt spicePath
+lassign $argv jsonPath top subckt spicePath portOrder
 if {$spicePath eq ""} {
-    fail "usage: gates.tcl NETLIST.json TOP SUBCKT OUTPUT.spice"
+    fail "usage: gates.tcl NETLIST.json TOP SUBCKT OUTPUT.spice ?PORT_ORDER?"
 }
 if {![info exists ::env(PDK_ROOT)]} {
     fail "PDK_ROOT is not set"
@@ -74,23 +86,35 @@ if {![dict exists $design modules $top]} {
 }
 set module [dict get $design modules $top]
 
-# Port nets
+# Port nets, in the order given (each bus LSB first) or else the netlist's
+set portNames [dict keys [dict get $module ports]]
+if {$portOrder ne ""} {
+    if {[lsort $portOrder] ne [lsort $portNames]} {
+        fail "the port order $portOrder does not list exactly the ports $portNames"
+    }
+    set portNames $portOrder
+}
 set netOf {}
 set ports {}
-dict for {name port} [dict get $module ports] {
+foreach name $portNames {
+    set port [dict get $module ports $name]
     set bits [dict get $port bits]
-    if {[llength $bits] != 1} {
-        fail "port $name is [llength $bits] bits wide; run splitnets -ports"
+    if {[dict exists $port upto] && [dict get $port upto]} {
+        fail "port $name is declared LSB first"
     }
-    set bit [lindex $bits 0]
-    if {[isConstant $bit]} {
-        fail "port $name is tied to the constant $bit; run hilomap"
+    set index [expr {[dict exists $port offset] ? [dict get $port offset] : 0}]
+    foreach bit $bits {
+        set net [portNet [expr {[llength $bits] > 1 ? "$name\[$index\]" : $name}]]
+        incr index
+        if {[isConstant $bit]} {
+            fail "port $net is tied to the constant $bit; run hilomap"
+        }
+        if {[dict exists $netOf $bit]} {
+            fail "ports $net and [dict get $netOf $bit] share a net; run insbuf"
+        }
+        dict set netOf $bit $net
+        lappend ports $net
     }
-    if {[dict exists $netOf $bit]} {
-        fail "ports $name and [dict get $netOf $bit] share a net; run insbuf"
-    }
-    dict set netOf $bit [portNet $name]
-    lappend ports [portNet $name]
 }
 
 # Named internal nets
@@ -125,10 +149,16 @@ set instances {}
 set sinks {}
 set cellCount 0
 set flopCount 0
+set emptyCount 0
+set openCount 0
 dict for {name cell} [dict get $module cells] {
     set type [dict get $cell type]
     if {![dict exists $pins $type]} {
         fail "cell $name is $type, which the kit's netlist lacks"
+    }
+    if {$type in $emptyCells} {
+        incr emptyCount
+        continue
     }
     set connections [dict get $cell connections]
     set directions [dict get $cell port_directions]
@@ -138,15 +168,21 @@ dict for {name cell} [dict get $module cells] {
             VPWR - VPB { lappend nodes VPWR }
             VGND - VNB { lappend nodes VGND }
             default {
+                # An open output, such as a clock tree's dummy load, gets a node of its own
                 if {![dict exists $connections $pin]} {
-                    fail "cell $name ($type) leaves pin $pin open"
+                    if {![dict exists $design modules $type ports $pin direction]
+                        || [dict get $design modules $type ports $pin direction] ne "output"} {
+                        fail "cell $name ($type) leaves pin $pin open"
+                    }
+                    lappend nodes open[incr openCount]
+                    continue
                 }
                 set bit [lindex [dict get $connections $pin] 0]
                 if {[isConstant $bit]} {
                     fail "cell $name ($type) has the constant $bit on pin $pin; run hilomap"
                 }
                 if {![dict exists $netOf $bit]} {
-                    dict set netOf $bit net$bit
+                    dict set netOf $bit bit$bit
                 }
                 set net [dict get $netOf $bit]
                 lappend nodes $net
@@ -194,4 +230,4 @@ foreach net [lsort [dict keys $sinks]] {
 }
 puts $stream ".ends $subckt"
 close $stream
-puts "$subckt: cells $cellCount, flops $flopCount"
+puts "$subckt: cells $cellCount, flops $flopCount, left out without devices $emptyCount"

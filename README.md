@@ -140,12 +140,46 @@ over the nfets. The ladder's segments stand side by side in rows with end dummie
 metal links between them are short and wide and carried in the ladder's schematic as
 res_generic_m1 devices. The pictures come from the GDS (`make image`).
 
+## Logic layout
+
+thermo_ctrl is placed and routed by the stock OpenROAD flow (OpenROAD-flow-scripts in
+`$FLOW_HOME`, platform sky130hd, `make finish`) from flow/config.mk and flow/thermo_ctrl.sdc.
+`make flow` runs it under build/flow, and the `flow` bench reads the routed design back at each
+timing corner, one OpenROAD run each, with the flow's parasitics. The die follows the cell count
+through a core utilization of 40%, and the clock tree is built from clkbuf_2 and clkbuf_4 cells
+without dummy loads, because the clock tree is most of the logic's supply current.
+
+The clock runs at 1 MHz with a 5% early and late derate. Inputs and outputs are timed against
+the chip's registers on the same clock (200 ns each way). DIR and TRIM are asynchronous, so
+only their paths into the first synchronizer stage (dir_meta and trim_meta) are false paths.
+The kit has no Liberty at our supply limits or at −20 °C, so each corner stands on the nearest
+one that is worse or close:
+
+| Corner | Liberty | Supply | Temperature | Against the specification |
+|---|---|---|---|---|
+| slow | ss_n40C_1v60 | 1.60 V | −40 °C | below 1.62 V, so pessimistic for setup |
+| fast | ff_n40C_1v95 | 1.95 V | −40 °C | below 1.98 V, so slightly optimistic for hold |
+
+At both supplies −40 °C gave longer paths and less hold slack than the kit's 100 °C library.
+The routed logic has 277 cells (without fill and tap cells) on a die of 86.6 × 86.6 µm, and
+the flow takes about 90 s on two cores.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| worst setup slack | 789.78 ns | 797.67 ns |
+| worst hold slack | 0.641 ns | 0.191 ns |
+
+The router and check_antennas report no violations. `make gates` turns the flow's
+6_final.v into the subcircuit thermo_ctrl_gates of kit cells that the current bench
+simulates, and `make test` runs a gate-level testbench on 6_final.v in Icarus
+(tcl/gatesim.tcl) with the kit's functional cell models.
+
 ## Running it
 
 The project needs these tools on PATH: `signoff` (the sign-off command; its last line is the
 verdict, and only SIGNOFF PASS is signed off), ngspice 45 with XSPICE and d_cosim, Magic,
-Verilator, Yosys, Icarus Verilog, and tclsh 8.6 with tcllib. The sky130A kit must be under
-`$PDK_ROOT`.
+Verilator, Yosys, Icarus Verilog, OpenROAD, KLayout, and tclsh 8.6 with tcllib. The sky130A
+kit must be under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`.
 
 The main job is one whole-circuit conversion at tt, with the logic in d_cosim over a
 250-clock window. It prints the logic's count and the pulse frequency:
@@ -157,8 +191,8 @@ The tests of the project's own measurement code, generators and logic, ending wi
 
     make test
 
-`make all` builds the Verilator libraries for d_cosim, the gate-level netlist of the logic
-on sky130_fd_sc_hd, the generated netlists, the layouts and their extracted netlists. One
+`make all` builds the Verilator libraries for d_cosim, the logic through the stock flow and
+its routed netlist as sky130_fd_sc_hd cells, the generated netlists, the layouts and their extracted netlists. One
 bench at one corner, while designing:
 
     signoff sim signoff/thermo.toml core --corner tt
@@ -180,7 +214,7 @@ These runs are longer than CI allows and are make targets. Their records are com
 |---|---|
 | spice/ | one subcircuit per block, and thermo_analog, the analog top that the benches include |
 | rtl/ | thermo_ctrl and its d_cosim wrapper |
-| synth/ | the Yosys script for the gate-level netlist |
+| flow/ | the stock flow's configuration and the logic's timing constraints |
 | layout/ | the Magic scripts that draw the ladder and the core |
 | benches/ | ngspice decks, one per bench, and their shared drivers in benches/lib |
 | tcl/ | the benches' measurement scripts and the make targets' scripts |
