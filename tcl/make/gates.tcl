@@ -100,7 +100,7 @@ foreach name $portNames {
     set port [dict get $module ports $name]
     set bits [dict get $port bits]
     if {[dict exists $port upto] && [dict get $port upto]} {
-        fail "port $name is declared LSB first"
+        fail "port $name has an ascending range"
     }
     set index [expr {[dict exists $port offset] ? [dict get $port offset] : 0}]
     foreach bit $bits {
