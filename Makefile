@@ -12,7 +12,7 @@ GATES := build/routed/thermo_ctrl_gates.spice
 NETLISTS := build/gen/thermo_ladder.spice build/gen/thermo_tapmux.spice
 LAYOUTS := build/layout/thermo_ladder.gds build/layout/thermo_core.gds
 
-.PHONY: all cosim flow gates netlists layout extracted image test convert crossings trim-cover core-mismatch clean
+.PHONY: all cosim flow gates netlists layout extracted image test convert curvature model-parameters crossings trim-cover core-mismatch clean
 
 all: cosim flow gates netlists layout extracted
 
@@ -101,6 +101,14 @@ trim-cover: all
 # Core-only mismatch, 16 fixed seeds at tt; CORE= runs another core netlist
 core-mismatch:
 	$(TCLSH) tcl/make/core_mismatch.tcl $(CORE)
+
+# Curvature constant of the logic from the converter model at tt
+curvature: extracted
+	$(TCLSH) tcl/make/curvature.tcl
+
+# The converter model's typical parameters, which the logic bench reads
+model-parameters: extracted
+	$(TCLSH) tcl/make/model_parameters.tcl
 
 # Whole-circuit conversion at tt, logic in d_cosim
 convert: cosim

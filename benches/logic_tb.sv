@@ -7,7 +7,7 @@
 
 `timescale 1ns / 1ps
 
-module logic_tb #(parameter int TRIM_LATENCY = 3, parameter int REPORT_LATENCY = 1);
+module logic_tb #(parameter int TRIM_LATENCY = 3, parameter int REPORT_LATENCY = 15);
 
     localparam real CLOCK_PERIOD = 1000.0;
     localparam int WINDOW = 20000;
@@ -18,7 +18,7 @@ module logic_tb #(parameter int TRIM_LATENCY = 3, parameter int REPORT_LATENCY =
     localparam int COUNT_MAX = 4095;
 
     logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
+    logic        rst_n;
     logic [6:0]  trim;
     logic [11:0] offset;
     logic        model_dir, fast_dir = 1'b0;
@@ -65,6 +65,21 @@ module logic_tb #(parameter int TRIM_LATENCY = 3, parameter int REPORT_LATENCY =
 
     always @(trim) begin
         if (rst_n && $time > 0) restartAt = clocks + TRIM_LATENCY;
+    end
+
+    // The TRIM stages leave reset at 0, so a nonzero TRIM restarts the first window
+    always @(posedge rst_n) begin
+        if (trim != 7'd0) restartAt = TRIM_LATENCY;
+    end
+
+    // A sequence that stalls ends here, by its count of windows
+    initial begin
+        repeat (40 * WINDOW) @(posedge clk);
+        fail("sequence_ends", "the sequence ran past 40 windows");
+        $display("conversions %0d", conversions);
+        $display("failures %0d", failures);
+        $display("done");
+        $finish;
     end
 
     always @(negedge rst_n) begin
@@ -130,12 +145,17 @@ module logic_tb #(parameter int TRIM_LATENCY = 3, parameter int REPORT_LATENCY =
     endtask
 
     task automatic change_trim_on(input int cycle, input logic [6:0] code);
-        // The change lands so that the logic sees it on that clock of a window
-        do @(posedge clk); while (clocks != windowStart + cycle - TRIM_LATENCY - 1);
+        // The change lands so that the logic restarts on that clock of the
+        // next window
+        longint target = windowStart + WINDOW + cycle - TRIM_LATENCY;
+        do @(posedge clk); while (clocks != target);
         #(CLOCK_PERIOD / 4) trim = code;
     endtask
 
     real temperatures [0:4] = '{-20.0, 27.0, 85.0, 100.0, 0.0};
+
+    // Reset from X to 0 at time 0, so that the asynchronous reset acts
+    initial rst_n = 1'b0;
 
     initial begin
         int code, word;
@@ -151,7 +171,8 @@ module logic_tb #(parameter int TRIM_LATENCY = 3, parameter int REPORT_LATENCY =
         offset = word;
 
         // Trimmed conversions across temperature, each window a new one
-        #(2.5 * CLOCK_PERIOD) rst_n = 1'b1;
+        // Released between clock edges, so RTL and gates agree on the first clock
+        #(2.25 * CLOCK_PERIOD) rst_n = 1'b1;
         foreach (temperatures[index]) begin
             converter.set_temperature(temperatures[index]);
             wait_reports(2);

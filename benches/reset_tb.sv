@@ -75,9 +75,10 @@ module reset_tb;
         clock_running = 1'b1;
         repeat (5) @(negedge clk);
 
-        // Three windows after release, so that two reports go out
+        // Three windows after release and the 15 clocks of the product, so
+        // that two reports go out
         rst_n = 1'b1;
-        repeat (3 * WINDOW + 10) @(negedge clk);
+        repeat (3 * WINDOW + 25) @(negedge clk);
 
         // Reset again in mid-window, and release once more
         rst_n = 1'b0;

@@ -9,8 +9,8 @@
 .param step=50n
 .param window_cycles=250
 * Reset, the trim restart three clocks after release, one unreported window,
-* one reported window, the report a clock later and two clocks to read it
-.param stop_time={reset_hold + (2*window_cycles + 6)*clock_period}
+* one reported window, the report 15 clocks later and two clocks to read it
+.param stop_time={reset_hold + (2*window_cycles + 20)*clock_period}
 
 vdd vdd 0 {vdd}
 xrefs iref vrefc bench_refs

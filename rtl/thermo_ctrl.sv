@@ -1,17 +1,19 @@
 // thermo_ctrl counts both edges of the integrator direction (dir) over windows
 // of WINDOW_CYCLES clocks and toggles rot halfway through each window. At a
 // window's end it registers D = count - offset and starts the next window on
-// the same clock, and one clock later it presents dout = D + round(K*D*(D - 340)),
-// K = K_NUMERATOR / 2**K_SHIFT, with valid high for one clock. The correction is
-// bypassed while offset is 0, so that dout is the raw count that the trim
-// procedure reads. The first window after reset or after a trim change, which
-// restarts the window, is never reported.
+// the same clock. A shift-and-add multiplier then forms K*D*(D - 340) over
+// PRODUCT_STEPS clocks, and dout = D + round(K*D*(D - 340)) appears with valid
+// high for one clock, K = K_NUMERATOR / 2**K_SHIFT. The correction is bypassed
+// while offset is 0, so that dout is the raw count that the trim procedure
+// reads. The first window after reset or after a trim change, which restarts
+// the window, is never reported.
 
 module thermo_ctrl #(
     parameter int WINDOW_CYCLES = 20000,
-    // Placeholder curvature constant until the converter model sets it
-    parameter int K_NUMERATOR = -150,
-    parameter int K_SHIFT = 20
+    // Curvature from the converter model at tt, 3.73e-5, rounded to a small
+    // numerator so that K*D costs one adder
+    parameter int K_NUMERATOR = 5,
+    parameter int K_SHIFT = 17
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -29,15 +31,19 @@ module thermo_ctrl #(
     localparam logic [CYCLE_BITS-1:0] MIDDLE_CYCLE = CYCLE_BITS'(HALF_CYCLES - 1);
     localparam logic [11:0] COUNT_MAX = 12'd4095;
 
-    // D spans -4095 to 4095 and D - 340 needs 14 bits, so D*(D - 340) takes
-    // 27. Any K_NUMERATOR within +-2**15 takes 17, and the scaled product 44.
-    localparam int PRODUCT_BITS = 27;
-    localparam int SCALED_BITS = 44;
-    localparam logic signed [16:0] K_VALUE = 17'(K_NUMERATOR);
-    localparam logic signed [SCALED_BITS-1:0] ROUNDING =
-        K_SHIFT > 0 ? SCALED_BITS'(64'd1 << (K_SHIFT - 1)) : '0;
-    localparam logic signed [SCALED_BITS-1:0] DOUT_MAX = SCALED_BITS'(4095);
-    localparam logic signed [SCALED_BITS-1:0] DOUT_MIN = SCALED_BITS'(-4096);
+    // D spans -4095 to 4095 and D - 340 needs 14 bits. K*D takes 13 bits more
+    // than the numerator's magnitude, and the product 14 bits more than that.
+    localparam int NUMERATOR_BITS = $clog2((K_NUMERATOR < 0 ? -K_NUMERATOR : K_NUMERATOR) + 1) + 1;
+    localparam int SCALED_BITS = 13 + NUMERATOR_BITS;
+    localparam int PRODUCT_STEPS = 14;
+    localparam int PRODUCT_BITS = SCALED_BITS + PRODUCT_STEPS;
+    localparam int RESULT_BITS = PRODUCT_BITS + 2;
+    localparam logic [3:0] LAST_STEP = 4'(PRODUCT_STEPS - 1);
+    localparam logic [3:0] DONE_STEP = 4'(PRODUCT_STEPS);
+    localparam logic signed [RESULT_BITS-1:0] ROUNDING =
+        K_SHIFT > 0 ? RESULT_BITS'(64'd1 << (K_SHIFT - 1)) : '0;
+    localparam logic signed [RESULT_BITS-1:0] DOUT_MAX = RESULT_BITS'(4095);
+    localparam logic signed [RESULT_BITS-1:0] DOUT_MIN = RESULT_BITS'(-4096);
 
     if (K_NUMERATOR < -32768 || K_NUMERATOR > 32768 || K_SHIFT < 0 || K_SHIFT > 40) begin : bad_constant
         $error("K_NUMERATOR must lie within +-2**15 and K_SHIFT within 0 to 40");
@@ -49,15 +55,19 @@ module thermo_ctrl #(
     logic [11:0]           count;
     logic                  skip_window;
     logic signed [12:0]    reading;
-    logic                  bypass, report;
+    logic                  bypass;
+    logic [3:0]            step;
+    logic                  busy;
+    logic signed [PRODUCT_BITS-1:0] accumulator;
 
-    logic                          dir_edge, trim_changed, window_end;
-    logic [11:0]                   count_next;
-    logic [12:0]                   difference;
-    logic signed [13:0]            distance;
-    logic signed [PRODUCT_BITS-1:0] product;
-    logic signed [SCALED_BITS-1:0] scaled, correction, corrected;
-    logic [12:0]                   result;
+    logic                           dir_edge, trim_changed, window_end;
+    logic [11:0]                    count_next;
+    logic [12:0]                    difference;
+    logic signed [13:0]             distance;
+    logic signed [SCALED_BITS-1:0]  scaled;
+    logic signed [SCALED_BITS:0]    partial;
+    logic signed [RESULT_BITS-1:0]  correction, corrected;
+    logic [12:0]                    result;
 
     // Synchronizers. The flow's constraints false-path dir and trim to
     // dir_meta and trim_meta by name, and only the second stage reads them.
@@ -90,13 +100,20 @@ module thermo_ctrl #(
     assign count_next = (count == COUNT_MAX) ? COUNT_MAX : count + 12'(dir_edge);
     assign difference = {1'b0, count_next} - {1'b0, offset};
 
-    // Curvature correction. The arithmetic shift rounds half up for either
-    // sign, so a negative product rounds as floor(x + 1/2) and not toward 0.
-    assign distance   = 14'(reading) - 14'sd340;
-    assign product    = PRODUCT_BITS'(reading) * PRODUCT_BITS'(distance);
-    assign scaled     = SCALED_BITS'(product) * SCALED_BITS'(K_VALUE);
-    assign correction = (scaled + ROUNDING) >>> K_SHIFT;
-    assign corrected  = SCALED_BITS'(reading) + correction;
+    // Curvature correction, one bit of D - 340 a clock from the least
+    // significant. The accumulator holds the partial product above the bits
+    // of the multiplier not yet used, and the sign bit's weight is subtracted.
+    assign distance = 14'($signed(difference)) - 14'sd340;
+    assign scaled   = SCALED_BITS'(reading) * SCALED_BITS'(K_NUMERATOR);
+    assign partial  = accumulator[0] ? (step == LAST_STEP
+                                            ? (SCALED_BITS+1)'($signed(accumulator[PRODUCT_BITS-1:PRODUCT_STEPS])) - (SCALED_BITS+1)'(scaled)
+                                            : (SCALED_BITS+1)'($signed(accumulator[PRODUCT_BITS-1:PRODUCT_STEPS])) + (SCALED_BITS+1)'(scaled))
+                                     : (SCALED_BITS+1)'($signed(accumulator[PRODUCT_BITS-1:PRODUCT_STEPS]));
+
+    // The arithmetic shift rounds half up for either sign, so a negative
+    // product rounds as floor(x + 1/2) and not toward 0.
+    assign correction = (RESULT_BITS'(accumulator) + ROUNDING) >>> K_SHIFT;
+    assign corrected  = RESULT_BITS'(reading) + correction;
 
     assign result = bypass                ? reading :
                     corrected > DOUT_MAX  ? 13'h0fff :
@@ -111,15 +128,25 @@ module thermo_ctrl #(
             skip_window <= 1'b1;
             reading     <= '0;
             bypass      <= 1'b0;
-            report      <= 1'b0;
+            step        <= '0;
+            busy        <= 1'b0;
+            accumulator <= '0;
             dout        <= '0;
             valid       <= 1'b0;
             rot         <= 1'b0;
         end else begin
-            report <= 1'b0;
-            valid  <= report;
-            if (report)
-                dout <= result;
+            valid <= 1'b0;
+
+            if (busy) begin
+                accumulator <= {partial, accumulator[PRODUCT_STEPS-1:1]};
+                step        <= step + 1'b1;
+                if (step == LAST_STEP)
+                    busy <= 1'b0;
+            end else if (step == DONE_STEP) begin
+                step  <= '0;
+                dout  <= result;
+                valid <= 1'b1;
+            end
 
             if (cycle == MIDDLE_CYCLE)
                 rot <= !rot;
@@ -133,9 +160,11 @@ module thermo_ctrl #(
                 count       <= '0;
                 skip_window <= 1'b0;
                 if (!skip_window) begin
-                    reading <= difference;
-                    bypass  <= offset == '0;
-                    report  <= 1'b1;
+                    reading     <= difference;
+                    bypass      <= offset == '0;
+                    accumulator <= PRODUCT_BITS'({1'b0, distance});
+                    step        <= '0;
+                    busy        <= 1'b1;
                 end
             end else begin
                 cycle <= cycle + 1'b1;

@@ -10,9 +10,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set clockPeriod 1e-6
 set windowCycles 250
 # A DIR edge before one clock is counted two clocks later, through the
-# synchronizer and the edge register, and VALID rises one clock after the
-# window's last clock, so the window closes three clocks before VALID.
-set latencyCycles 3
+# synchronizer and the edge register, and VALID rises 15 clocks after the
+# window's last clock, behind the serial product, so the window closes 17
+# clocks before VALID.
+set latencyCycles 17
 set minimumEdges 6
 # DIR edges closer than this are chatter
 set minimumSpacing 1e-6

@@ -5,8 +5,8 @@ namespace eval gatesim {
     variable routed [file join $root build flow results sky130hd thermo_ctrl base 6_final.v]
 }
 
-# gatesim::run TESTBENCH ?NETLIST?: compiles TESTBENCH (top module of that file's name) against NETLIST, runs it, returns its output
-proc gatesim::run {testbench {netlist ""}} {
+# gatesim::run TESTBENCH ?NETLIST? ?SOURCES? ?PLUSARGS?: compiles TESTBENCH (top module of that file's name) with SOURCES against NETLIST, runs it with PLUSARGS, returns its output
+proc gatesim::run {testbench {netlist ""} {sources {}} {plusargs {}}} {
     variable routed
     if {$netlist eq ""} {
         set netlist $routed
@@ -28,8 +28,8 @@ proc gatesim::run {testbench {netlist ""}} {
     # and take their functional views under FUNCTIONAL, without timing checks.
     set status [catch {
         exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $image -s [file rootname [file tail $testbench]] \
-            [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v] $netlist $testbench 2>@1
-        exec vvp -n $image
+            [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v] $netlist {*}$sources $testbench 2>@1
+        exec vvp -n $image {*}$plusargs
     } output]
     file delete -force $work
     if {$status} {

@@ -149,12 +149,12 @@ test post-whole-5 {the frequency follows the count, so 40% of it reads 40%} -bod
     list [format %.0f $f1] [format %.0f $f2]
 } -result [list [format %.0f [expr {0.5 * $wholeEdges / 250e-6}]] [format %.0f [expr {0.5 * int($wholeEdges * 0.4) / 250e-6}]]]
 
-# Two more edges, 3.5 and 2.3 clocks before VALID: the logic counts the
-# first in this window and the second in the next, so a latency of 2 or 4
+# Two more edges, 17.8 and 16.6 clocks before VALID: the logic counts the
+# first in this window and the second in the next, so a latency of 16 or 18
 # clocks reads one edge off
-test post-whole-latency {the window closes three clocks before VALID} -body {
+test post-whole-latency {the window closes 17 clocks before VALID} -body {
     set folder [makeDirectory post_whole_latency]
-    wholeCase $folder 16e-6 [doutOf [expr {$wholeEdges + 1}]] 20 {146e-6 396e-6} {518.0e-6 519.2e-6}
+    wholeCase $folder 16e-6 [doutOf [expr {$wholeEdges + 1}]] 20 {146e-6 396e-6} {503.7e-6 504.9e-6}
     lassign [runPost whole $folder] code output
     list $code [figure $output count_error] [figure $output count]
 } -result [list 0 0 [expr {$wholeEdges + 1}]]

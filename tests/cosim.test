@@ -10,6 +10,8 @@ namespace eval cosimTest {
     variable period 1e-6
     # DIR toggles every 10 clocks in the deck
     variable clocksPerEdge 10
+    # Clocks from a window's last clock to its report, through the serial product
+    variable reportDelay 15
 }
 source [file join $cosimTest::root tcl curvature.tcl]
 
@@ -56,7 +58,7 @@ proc cosimTest::run {library window offsets folder} {
     }
     writeText [file join $folder stimulus.txt] [join $rows \n]\n
 
-    set stop [expr {$start + (([llength $offsets] + 1) * $window + 3) * $period}]
+    set stop [expr {$start + (([llength $offsets] + 1) * $window + $cosimTest::reportDelay + 2) * $period}]
     set deck [string map [list @LIBRARY@ $library @STOP@ [format %.6e $stop]] \
         [readText [file join $root tests cases ctrl_cosim.sp]]]
     writeText [file join $folder ctrl_cosim.sp] $deck
@@ -120,7 +122,7 @@ proc cosimTest::outputs {path} {
 
 # Compare the reports with the count of window/10 edges less each OFFSET,
 # corrected with the design's own K. The first window is never reported, so
-# report r comes one clock after the window that ends on clock (r + 1) * window.
+# report r comes reportDelay clocks after the window that ends on clock (r + 1) * window.
 proc cosimTest::check {result window count offsets} {
     variable root
     variable period
@@ -134,7 +136,7 @@ proc cosimTest::check {result window count offsets} {
         incr report
         lassign $pair time dout
         set wanted [curvature::reading $count $offset $numerator $shift]
-        set due [expr {$firstEdge + ($report + 1) * $window * $period}]
+        set due [expr {$firstEdge + (($report + 1) * $window + $cosimTest::reportDelay - 1) * $period}]
         if {abs($time - $due) > 5e-9} {
             error "report $report at $time s, not at $due s"
         }
@@ -182,7 +184,7 @@ test cosim-garbled {an unknown state in the outputs fails} -body {
     set path [file join [temporaryDirectory] cosim_short outputs.txt]
     set text [cosimTest::readText $path]
     set garbled [file join [temporaryDirectory] cosim_garbled.txt]
-    cosimTest::writeText $garbled [regsub -line {^(5\.0\S+\s+\S+\s+)1s} $text {\1Us}]
+    cosimTest::writeText $garbled [regsub {(\n\S+\s+\S+\s+)1s} $text {\1Us}]
     cosimTest::outputs $garbled
 } -returnCodes error -match glob -result {state 'Us' at * s is not 0 or 1}
 

@@ -10,6 +10,8 @@ module ctrl_gate_tb;
     // DIR toggles every 16 clocks, so every window holds exactly 1250 edges
     localparam int DIR_HALF_PERIOD = 16;
     localparam int EDGES_PER_WINDOW = 1250;
+    // Clocks from a window's last clock to its report, through the serial product
+    localparam int REPORT_DELAY = 15;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -108,11 +110,11 @@ module ctrl_gate_tb;
         released = cycle;
 
         // The first window is not reported, then two are
-        while (validCycles.size() < 2 && cycle < released + 3 * WINDOW + 10)
+        while (validCycles.size() < 2 && cycle < released + 3 * WINDOW + REPORT_DELAY + 10)
             @(negedge clk);
 
         check("first_window_skipped", validCycles.size() > 0
-              && validCycles[0] - released >= 2 * WINDOW && validCycles[0] - released <= 2 * WINDOW + 3,
+              && validCycles[0] - released >= 2 * WINDOW + REPORT_DELAY - 1 && validCycles[0] - released <= 2 * WINDOW + REPORT_DELAY + 3,
               $sformatf("first report %0d clocks after reset",
                         validCycles.size() > 0 ? validCycles[0] - released : -1));
         check("raw_count", readings.size() == 2, $sformatf("%0d reports, not 2", readings.size()));
@@ -125,9 +127,9 @@ module ctrl_gate_tb;
         foreach (validCycles[i]) begin
             found = 1'b0;
             foreach (rotCycles[j])
-                found |= rotCycles[j] == validCycles[i] - WINDOW / 2;
+                found |= rotCycles[j] == validCycles[i] - REPORT_DELAY - WINDOW / 2;
             check("rot_half_window", found,
-                  $sformatf("no rot toggle %0d clocks before the report at %0d", WINDOW / 2, validCycles[i]));
+                  $sformatf("no rot toggle %0d clocks before the report at %0d", WINDOW / 2 + REPORT_DELAY, validCycles[i]));
         end
 
         for (int i = 0; i < CHECKS; i++) begin

@@ -31,7 +31,9 @@ module ctrl_netlist_tb;
     task automatic readings(int count);
         toggling = count > 0;
         offset = 12'(offsets[0]);
-        @(posedge valid);
+        // A report shows 15 clocks after its window, so the window that was
+        // running at the change reports second
+        repeat (2) @(posedge valid);
         foreach (offsets[i]) begin
             offset = 12'(offsets[i]);
             @(posedge valid);

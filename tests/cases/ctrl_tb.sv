@@ -5,6 +5,8 @@
 module ctrl_tb;
 
     localparam int WINDOW = 40;
+    // Clocks from a window's last clock to its report, through the serial product
+    localparam int REPORT_DELAY = 15;
     localparam int LONG_WINDOW = 4200;
     localparam int SHORT_WINDOW = 16;
     localparam real PERIOD = 1000.0;
@@ -260,7 +262,7 @@ module ctrl_tb;
         waitReports(windows);
 
         check("first_window_skipped",
-              validCycles[0] - released >= 2 * WINDOW + 1 && validCycles[0] - released <= 2 * WINDOW + 4,
+              validCycles[0] - released >= 2 * WINDOW + REPORT_DELAY && validCycles[0] - released <= 2 * WINDOW + REPORT_DELAY + 3,
               $sformatf("phase %0d: first report %0d clocks after reset", phase, validCycles[0] - released));
 
         foreach (readings[i]) begin
@@ -282,9 +284,9 @@ module ctrl_tb;
         foreach (validCycles[i]) begin
             bit found = 1'b0;
             foreach (rotCycles[j])
-                found |= rotCycles[j] == validCycles[i] - 1 - WINDOW / 2;
+                found |= rotCycles[j] == validCycles[i] - REPORT_DELAY - WINDOW / 2;
             check("rot_half_window", found,
-                  $sformatf("%s: no rot toggle %0d clocks before the report at %0d", when, WINDOW / 2 + 1, validCycles[i]));
+                  $sformatf("%s: no rot toggle %0d clocks before the report at %0d", when, WINDOW / 2 + REPORT_DELAY, validCycles[i]));
         end
         for (int j = 1; j < rotCycles.size(); j++)
             check("rot_half_window", rotCycles[j] - rotCycles[j - 1] == WINDOW,
@@ -306,7 +308,7 @@ module ctrl_tb;
 
         waitReports(1);
         last = validCycles[$];
-        acting = last - 1 + WINDOW + late;
+        acting = last - REPORT_DELAY + WINDOW + late;
         while (cycle != acting - 3) @(negedge clk);
         trim = trim + 7'd1;
         while (cycle != acting - 1) @(negedge clk);
@@ -314,10 +316,10 @@ module ctrl_tb;
               $sformatf("the trim change does not act on the intended clock (window_end %b, cycle %0d)",
                         dut.window_end, dut.cycle));
 
-        while (cycle != acting + 2 * WINDOW + 2) @(negedge clk);
+        while (cycle != acting + 2 * WINDOW + REPORT_DELAY + 1) @(negedge clk);
         if (late > 0)
-            wanted = $sformatf(" %0d", acting);
-        wanted = {wanted, $sformatf(" %0d", acting + 2 * WINDOW + 1)};
+            wanted = $sformatf(" %0d", acting - late + REPORT_DELAY);
+        wanted = {wanted, $sformatf(" %0d", acting + 2 * WINDOW + REPORT_DELAY)};
         foreach (validCycles[i])
             if (validCycles[i] > last)
                 seen = {seen, $sformatf(" %0d", validCycles[i])};
@@ -508,7 +510,7 @@ module ctrl_tb;
         reports = validCycles.size();
         waitReports(2);
         check("trim_change_restarts",
-              validCycles[reports] - changed >= 2 * WINDOW + 1 && validCycles[reports] - changed <= 2 * WINDOW + 4,
+              validCycles[reports] - changed >= 2 * WINDOW + REPORT_DELAY && validCycles[reports] - changed <= 2 * WINDOW + REPORT_DELAY + 3,
               $sformatf("first report %0d clocks after the trim change", validCycles[reports] - changed));
         check("trim_window_complete", readings[reports] == EDGES_PER_WINDOW && readings[reports + 1] == EDGES_PER_WINDOW,
               $sformatf("windows after the trim change read %0d and %0d", readings[reports], readings[reports + 1]));
@@ -527,16 +529,16 @@ module ctrl_tb;
 
         // Synchronizer latency: an edge 3 clocks before a window's last clock
         // counts in that window, and one 2 clocks before counts in the next.
-        // The last clock comes one clock ahead of its report.
+        // The last clock comes REPORT_DELAY clocks ahead of its report.
         dirRunning = 1'b0;
         waitReports(1);
         reports = validCycles.size();
         last = validCycles[$];
-        while (cycle != last + WINDOW - 4) @(negedge clk);
+        while (cycle != last - REPORT_DELAY + WINDOW - 3) @(negedge clk);
         dir = !dir;
         waitReports(1);
         last = validCycles[$];
-        while (cycle != last + WINDOW - 3) @(negedge clk);
+        while (cycle != last - REPORT_DELAY + WINDOW - 2) @(negedge clk);
         dir = !dir;
         waitReports(2);
         check("sync_latency", readings[reports] == 1 && readings[reports + 1] == 0 && readings[reports + 2] == 1,
