@@ -12,7 +12,7 @@ GATES := build/routed/thermo_ctrl_gates.spice
 NETLISTS := build/gen/thermo_ladder.spice build/gen/thermo_tapmux.spice
 LAYOUTS := build/layout/thermo_ladder.gds build/layout/thermo_core.gds
 
-.PHONY: all cosim flow gates netlists layout extracted image test convert curvature model-parameters crossings trim-cover core-mismatch clean
+.PHONY: all cosim flow gates netlists layout extracted image plots test convert curvature model-parameters trim-table crossings trim-cover core-mismatch clean
 
 all: cosim flow gates netlists layout extracted
 
@@ -87,6 +87,10 @@ doc/img/thermo_ladder.png: build/layout/thermo_ladder.gds tcl/make/layout_image.
 doc/img/thermo_core.png: build/layout/thermo_core.gds tcl/make/layout_image.tcl
 	$(TCLSH) tcl/make/layout_image.tcl $< $@
 
+# The datasheet's plots from the last signoff run (python3 with matplotlib)
+plots:
+	$(TCLSH) tcl/make/plots.tcl
+
 test:
 	$(TCLSH) tests/all.tcl
 
@@ -109,6 +113,10 @@ curvature: extracted
 # The converter model's typical parameters, which the logic bench reads
 model-parameters: extracted
 	$(TCLSH) tcl/make/model_parameters.tcl
+
+# The trim procedure's gain table from the converter model at tt
+trim-table:
+	$(TCLSH) tcl/make/trim_table.tcl
 
 # Whole-circuit conversion at tt, logic in d_cosim
 convert: cosim

@@ -25,7 +25,7 @@ stands on ``signoff/pending`` under the key given.
      - Typical centred 4% below the 100 Hz/K target. ROT swaps MB1/MB2 and the I_D1/I_D2
        mirrors at mid-window. Large loop devices for a 2% (1σ) mismatch budget.
      - Row ``slope_spread`` (bench ``spread``, 8 samples at three corners). Row
-       ``trim_error`` at ss_cold comes with the model (pending ``thermo:spec:trim_error``).
+       ``trim_error`` (bench ``model``) on 8 samples at every corner, ss_cold included.
    * - R2
      - Trim gain steps scale with x·coth(x). With ΔV of 15 mV at code 76 the step from code 0
        was 0.709% at ss_cold and the reach at ff_hot −39.7%. The trim rows had been run at the
@@ -53,16 +53,18 @@ stands on ``signoff/pending`` under the key given.
      - serious
      - Two-pass trim that measures the chosen code and its neighbours, 16 windows a reading,
        and errors on missing, garbled, saturated or out-of-reach input.
-     - The trim procedure and its tcltest cases are not built yet (pending
-       ``trim_procedure``), nor is row ``trim_error``.
+     - tcltest ``trim`` (known answer on an uneven table, either order, missing, garbled,
+       saturated and out-of-reach input). Row ``trim_error`` runs the procedure on the
+       model at every corner and sample, from DOUT and VALID alone.
    * - R5
      - The error budget left out the ladder's second-order term, the loop delay and the
        mismatch bend, and summed to 1.9 to 2.8 °C against 1.5 °C.
      - serious
      - A fixed second-order correction in thermo_ctrl, zero at both trim points, with its
        constant from the model. A divider with a negative coefficient is the alternative.
-     - The correction comes with the model (pending ``curvature_correction``), then row
-       ``trim_error`` at every corner and sample, and the logic bench.
+     - thermo_ctrl's correction with K = 5/2^17 from the model at tt (``make curvature``),
+       tcltest ``ctrl``, row ``trim_error`` at every corner and sample, rows
+       ``logic_bench`` and ``logic_bench_coverage``.
    * - R6
      - The comparator tripped the latch at VDD/2, so its delay grew at least 6.7% over the
        supply range, which is 1.4 °C at ff_hot against 1.0 °C. The period formula counted one
@@ -78,7 +80,8 @@ stands on ``signoff/pending`` under the key given.
        0.8 µA.
      - moderate
      - Logic budgeted at 1.3 µA, total 4.5 µA. Clock gating held in reserve.
-     - Row ``supply_current`` (bench ``current``, synthesized logic as kit cells at 1 MHz).
+     - Row ``supply_current`` (bench ``current``, the logic as the stock flow routes it, as
+       kit cells at 1 MHz).
    * - R8
      - At ss_cold the I_D1 mirror gate needs about 120 µs on 100 nA, so start-up ran to about
        225 µs. A long reset let VINT rise to VDD, and the first window read 0.5 °C low while
@@ -86,8 +89,9 @@ stands on ``signoff/pending`` under the key given.
      - moderate
      - Minimum RST_N hold of 500 µs after VDD. Reset parks VINT inside the window. The first
        window after reset or a TRIM change is not reported.
-     - Row ``startup`` (bench ``startup``), tcltest ``ctrl`` cases on the first window. The
-       reset test in Icarus is pending (``thermo:spec:reset_outputs``).
+     - Row ``startup`` (bench ``startup``), tcltest ``ctrl`` cases on the first window, rows
+       ``reset_outputs`` and ``reset_coverage`` (bench ``reset`` in Icarus), the logic
+       bench's reset in mid-window.
    * - R9
      - A fault reruns its whole row, and DRC, LVS and extraction had not been counted, so CI
        overran 30 minutes.
@@ -129,11 +133,9 @@ below. Each held for the plan as written.
        trimmed.
      - serious
      - The correction is bypassed while OFFSET is 0, so that DOUT is the raw count. The rule
-       is written in thermo_ctrl's description, and the logic bench will run the trim
-       procedure from DOUT and VALID alone. thermo_ctrl has no correction yet, so DOUT is
-       count − OFFSET today and the case cannot occur.
-     - Pending ``curvature_correction`` and ``thermo:spec:logic_bench``. The whole bench
-       reads the raw count through DOUT with OFFSET at 0.
+       is written in thermo_ctrl's description, and the model and logic benches run the
+       trim procedure from DOUT and VALID alone.
+     - tcltest ``ctrl`` (``correction_bypass``), rows ``trim_error`` and ``logic_bench``.
    * - S2
      - A part at −30% slope needs its slope raised by 1/0.70 = 1.43, but 51 steps of at most
        0.7% above code 76 give at most 1.427 of gain, and the slope rises about 2.5% less than
@@ -251,3 +253,45 @@ this review.
      - minor
      - Budgeted, and left at their size while the spread row holds.
      - Row ``slope_spread``.
+
+Changes after the plan
+----------------------
+
+Three changes of the model and logic stage alter what the plan describes. They were made
+and checked here, and no reviewer outside the work has read them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The correction as two array multipliers took the logic from 254 to 1,742 cells, and
+       the current bench, whose run time follows the logic's devices, ran past 12 CPU
+       minutes without an end.
+     - moderate
+     - A shift-and-add product over 14 clocks after the window, so the report comes 15
+       clocks after the window's last clock instead of one. K rounded to 5/2^17 (the model
+       gave 3.73e-5) so that K·D is one adder. The routed logic is still about three times
+       the first cut, and the current bench takes about 24 minutes.
+     - tcltests ``ctrl``, ``cosim`` and ``ctrl_gatesim``, the logic bench on the RTL and on
+       the routed netlist, row ``supply_current``.
+   * - C2
+     - The trim predicted its second-pass codes from the ladder's resistance ratios, and on
+       the drawn core the slope follows them only to within 7% at the end codes, so the
+       two passes ended 3.4% low at ss_cold (2.25 °C after trim).
+     - serious
+     - The gain table is each code's slope on the model at tt against code 76's (``make
+       trim-table``).
+     - Row ``trim_error`` on 8 samples at every corner.
+   * - C3
+     - The model's core fit of I5, n and an offset from three codes had no exact solution
+       on the drawn core, which bends less with the code than the sinh law.
+     - moderate
+     - I5 exact at code 76 at each temperature, n (held within 1 to 6) and the offset by
+       least squares at the end codes, at 40 °C.
+     - Row ``model_agreement`` at code 76, and row ``trim_error`` through the trim.

@@ -172,9 +172,11 @@ module thermo_converter_model (
         rising = 1'b1;
 
         forever begin
+            // Each ramp ends one comparator delay after its threshold. An
+            // offset that trips the comparator early makes the delay negative.
             current = ramp_current();
-            // The rotation charge can carry the ramp past its threshold
-            remaining = ((rising ? threshold_high : threshold_low) - voltage) * capacitance / current;
+            remaining = ((rising ? threshold_high : threshold_low) - voltage) * capacitance / current
+                        + turn_delay(rising, temperature, rot);
             if (remaining < 0.0) remaining = 0.0;
             started = $realtime;
             rotation_seen = 1'b0;
@@ -193,9 +195,6 @@ module thermo_converter_model (
                 current = ramp_current();
                 voltage += current * rotation_time[rot] / capacitance;
             end else begin
-                remaining = turn_delay(rising, temperature, rot);
-                #(remaining * 1e9);
-                voltage += current * remaining / capacitance;
                 rising = !rising;
                 dir = rising;
             end

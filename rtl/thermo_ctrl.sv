@@ -37,16 +37,16 @@ module thermo_ctrl #(
     localparam int SCALED_BITS = 13 + NUMERATOR_BITS;
     localparam int PRODUCT_STEPS = 14;
     localparam int PRODUCT_BITS = SCALED_BITS + PRODUCT_STEPS;
-    localparam int RESULT_BITS = PRODUCT_BITS + 2;
+    // Only the product's bits from K_SHIFT - 1 up reach the reading
+    localparam int HALF_BITS = PRODUCT_BITS - K_SHIFT + 1;
+    localparam int RESULT_BITS = (HALF_BITS > 13 ? HALF_BITS : 13) + 2;
     localparam logic [3:0] LAST_STEP = 4'(PRODUCT_STEPS - 1);
     localparam logic [3:0] DONE_STEP = 4'(PRODUCT_STEPS);
-    localparam logic signed [RESULT_BITS-1:0] ROUNDING =
-        K_SHIFT > 0 ? RESULT_BITS'(64'd1 << (K_SHIFT - 1)) : '0;
     localparam logic signed [RESULT_BITS-1:0] DOUT_MAX = RESULT_BITS'(4095);
     localparam logic signed [RESULT_BITS-1:0] DOUT_MIN = RESULT_BITS'(-4096);
 
-    if (K_NUMERATOR < -32768 || K_NUMERATOR > 32768 || K_SHIFT < 0 || K_SHIFT > 40) begin : bad_constant
-        $error("K_NUMERATOR must lie within +-2**15 and K_SHIFT within 0 to 40");
+    if (K_NUMERATOR < -32768 || K_NUMERATOR > 32768 || K_SHIFT < 1 || K_SHIFT > PRODUCT_BITS) begin : bad_constant
+        $error("K_NUMERATOR must lie within +-2**15 and K_SHIFT within 1 and the product's width");
     end
 
     logic                  dir_meta, dir_sync, dir_last;
@@ -66,6 +66,7 @@ module thermo_ctrl #(
     logic signed [13:0]             distance;
     logic signed [SCALED_BITS-1:0]  scaled;
     logic signed [SCALED_BITS:0]    partial;
+    logic signed [HALF_BITS-1:0]    half;
     logic signed [RESULT_BITS-1:0]  correction, corrected;
     logic [12:0]                    result;
 
@@ -112,7 +113,9 @@ module thermo_ctrl #(
 
     // The arithmetic shift rounds half up for either sign, so a negative
     // product rounds as floor(x + 1/2) and not toward 0.
-    assign correction = (RESULT_BITS'(accumulator) + ROUNDING) >>> K_SHIFT;
+    // floor(P / 2**K_SHIFT + 1/2) is floor((floor(P / 2**(K_SHIFT - 1)) + 1) / 2)
+    assign half       = accumulator[PRODUCT_BITS-1:K_SHIFT-1];
+    assign correction = (RESULT_BITS'(half) + RESULT_BITS'(1)) >>> 1;
     assign corrected  = RESULT_BITS'(reading) + correction;
 
     assign result = bypass                ? reading :

@@ -31,30 +31,39 @@ proc agree::run {folder} {
     set level [expr {[blocks::environment SIGNOFF_VDD] / 2.0}]
 
     # Model
+    if {[info exists ::env(SIGNOFF_STEP)]} {
+        set blocks::loopStep $::env(SIGNOFF_STEP)
+    }
     set front [blocks::front $folder 0]
     set loop [blocks::loop $folder $front]
     set path [file join $folder model_parameters.txt]
     blocks::writeParameters [blocks::parameters $front $loop] $path
     set image [converter::build $folder]
-    set jobs [list [list frequency $celsius $blocks::centre 0 $periods] \
-        [list frequency $celsius $blocks::centre 1 $periods]]
-    set outputs [converter::run $image $path $jobs $folder]
-    set model [expr {([dict get $outputs 0] + [dict get $outputs 1]) / 2.0}]
+    set outputs [converter::run $image $path [list [list frequency $celsius $blocks::centre 0 $periods]] $folder]
+    set model [dict get $outputs 0]
 
-    # Transistors
-    set deck [concat [blocks::deckHead "agree run"] \
-        [list ".include [file join $blocks::root benches agree.sp]"]]
+    # Transistors. A step given as SIGNOFF_STEP (signoff sim --at step=...)
+    # replaces the deck's, for the step-halving record.
+    set bench [file join $blocks::root benches agree.sp]
+    if {[info exists ::env(SIGNOFF_STEP)]} {
+        set stream [open $bench]
+        set text [read $stream]
+        close $stream
+        if {![regsub -line {^\.param step=\S+$} $text ".param step=$::env(SIGNOFF_STEP)" text]} {
+            error "no step parameter in $bench"
+        }
+        set text [string map [list "../spice/" "[file join $blocks::root spice]/" "lib/" "[file join $blocks::root benches lib]/"] $text]
+        set bench [file join $folder agree_step.sp]
+        blocks::writeFile $bench $text
+    }
+    set deck [concat [blocks::deckHead "agree run"] [list ".include $bench"]]
     blocks::writeFile [file join $folder agree_run.sp] [join $deck \n]
     blocks::ngspice $folder agree_run.sp
-    set low [transistorFrequency [file join $folder agree_0.txt] $level]
-    set high [transistorFrequency [file join $folder agree_1.txt] $level]
-    set transistors [expr {($low + $high) / 2.0}]
+    set transistors [transistorFrequency [file join $folder agree_0.txt] $level]
 
     return [list \
-        [format "model_freq_rot0_hz = %.2f" [dict get $outputs 0]] \
-        [format "model_freq_rot1_hz = %.2f" [dict get $outputs 1]] \
-        [format "transistor_freq_rot0_hz = %.2f" $low] \
-        [format "transistor_freq_rot1_hz = %.2f" $high] \
+        [format "model_freq_hz = %.2f" $model] \
+        [format "transistor_freq_hz = %.2f" $transistors] \
         [format "freq_error_pct = %.4f" [errorPercent $model $transistors]]]
 }
 

@@ -14,6 +14,8 @@ namespace eval logic {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # Typical parameters of the converter model, from the model bench at tt
     variable parameters [file join $root model parameters_tt.txt]
+    # OFFSET at the design centre, about 1093 counts at 0 C
+    variable centreOffset 1093
 }
 
 # Figures from the testbench's output: the failed checks and the conversions
@@ -39,10 +41,17 @@ proc logic::run {folder {netlist ""}} {
     variable root
     variable parameters
 
-    # Trim on the model, as a tester would
+    # Trim on the model, as a tester would. A logic that miscounts can leave
+    # the trim out of reach, which counts as one failure, and the checks then
+    # run at the design centre.
     set image [converter::build $folder]
-    set table [trim::ladderGains [file join $root spice thermo_ladder_taps.txt]]
-    set result [trim::run [list converter::reader $image $parameters $folder] $table]
+    set table [trim::gainTable [file join $root model trim_gains_tt.txt]]
+    set trimFailures 0
+    if {[catch {trim::run [list converter::reader $image $parameters $folder] $table} result]} {
+        puts stderr "logic: the trim failed: $result"
+        set trimFailures 1
+        set result [dict create trim $trim::centre offset $logic::centreOffset]
+    }
     lassign [curvature::constant [file join $root rtl thermo_ctrl.sv]] numerator shift
     set plusargs [list +parameters=$parameters +trim=[dict get $result trim] +offset=[dict get $result offset] \
         +k_numerator=$numerator +k_shift=$shift]
@@ -56,8 +65,10 @@ proc logic::run {folder {netlist ""}} {
     } else {
         set output [gatesim::run $testbench $netlist [list $model] $plusargs]
     }
-    return [concat [list "trim_code = [dict get $result trim]" "trim_offset = [dict get $result offset]"] \
-        [figures $output]]
+    lassign [figures $output] failures conversions
+    set count [expr {[lindex $failures 2] + $trimFailures}]
+    return [list "trim_code = [dict get $result trim]" "trim_offset = [dict get $result offset]" \
+        "failures = $count" $conversions]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

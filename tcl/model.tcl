@@ -63,7 +63,7 @@ proc model::run {folder} {
     blocks::writeParameters $parameters $path
 
     set image [converter::build $folder]
-    set table [trim::ladderGains [file join $blocks::root spice thermo_ladder_taps.txt]]
+    set table [trim::gainTable [file join $blocks::root model trim_gains_tt.txt]]
     set result [trim::run [list converter::reader $image $path $folder] $table]
     set code [dict get $result trim]
     set offset [dict get $result offset]

@@ -1,6 +1,6 @@
 # Two-pass gain and offset trim from DOUT window counts
 #
-# usage: tclsh tcl/trim.tcl LOG ?COLD HOT?
+# usage: tclsh tcl/trim.tcl ?-table TABLE? LOG ?COLD HOT?
 #
 # Each line of LOG is one reading: the TRIM code, the temperature in degrees C
 # and the 16 DOUT values of back-to-back windows, read with OFFSET at 0, as in
@@ -9,10 +9,11 @@
 # points (0 and 85 unless given). While readings are missing the tool prints
 # "READ" and the codes still to be read at both points, and once every reading
 # is in it prints "TRIM code" and "OFFSET value". Any error ends it with status
-# 1 and a message.
+# 1 and a message. TABLE holds "code gain" lines, each code's gain against
+# code 76 (model/trim_gains_tt.txt unless given).
 
 namespace eval trim {
-    namespace export ladderGains readLog secondPassCodes solve run
+    namespace export gainTable readLog secondPassCodes solve run
     variable centre 76
     variable codes 128
     variable target 4.0
@@ -22,8 +23,9 @@ namespace eval trim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# Product gain table, R(76)/R(code) from the ladder's tap resistances
-proc trim::ladderGains {path} {
+# Gain table from a file of "code gain" lines, 128 codes in order, relative
+# to code 76 and rising with the code
+proc trim::gainTable {path} {
     variable centre
     variable codes
     if {![file readable $path]} {
@@ -33,35 +35,32 @@ proc trim::ladderGains {path} {
     set text [read $stream]
     close $stream
 
-    set resistances {}
+    set table {}
     set number 0
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         set fields [regexp -all -inline {\S+} $line]
-        lassign $fields code resistance
-        if {[llength $fields] != 2 || $code ne [llength $resistances]
-                || ![string is double -strict $resistance] || $resistance <= 0} {
-            error "$path line $number: '$line' is not tap [llength $resistances] and its resistance"
+        lassign $fields code gain
+        if {[llength $fields] != 2 || $code ne [dict size $table]
+                || ![string is double -strict $gain] || $gain <= 0} {
+            error "$path line $number: '$line' is not code [dict size $table] and its gain"
         }
-        lappend resistances $resistance
+        if {[dict size $table] > 0 && $gain <= [dict get $table [expr {$code - 1}]]} {
+            error "$path line $number: the gain does not rise with the code"
+        }
+        dict set table $code $gain
     }
-    if {[llength $resistances] != $codes} {
-        error "$path holds [llength $resistances] taps, not $codes"
+    if {[dict size $table] != $codes} {
+        error "$path holds [dict size $table] codes, not $codes"
     }
-
-    set base [lindex $resistances $centre]
-    set table {}
-    set code 0
-    foreach resistance $resistances {
-        dict set table $code [expr {$base / $resistance}]
-        incr code
+    if {abs([dict get $table $centre] - 1.0) > 1e-6} {
+        error "$path gives code $centre a gain of [dict get $table $centre], not 1"
     }
     return $table
 }
 
-# Tester log to readings {code temperature windows}
 proc trim::readLog {path} {
     if {![file readable $path]} {
         error "cannot read $path"
@@ -334,10 +333,9 @@ proc trim::run {reader table {cold 0} {hot 85}} {
 }
 
 # Answer for a tester log, as printed lines
-proc trim::logAnswer {path {cold 0} {hot 85}} {
+proc trim::logAnswer {tablePath path {cold 0} {hot 85}} {
     variable centre
-    variable root
-    set table [ladderGains [file join $root spice thermo_ladder_taps.txt]]
+    set table [gainTable $tablePath]
     set readings [readLog $path]
     lassign [points $cold $hot] cold hot
     set sums [collect $readings $cold $hot]
@@ -358,11 +356,16 @@ proc trim::logAnswer {path {cold 0} {hot 85}} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set tablePath [file join $trim::root model trim_gains_tt.txt]
+    if {[lindex $argv 0] eq "-table"} {
+        set tablePath [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     if {[llength $argv] != 1 && [llength $argv] != 3} {
-        puts stderr "usage: tclsh tcl/trim.tcl LOG ?COLD HOT?"
+        puts stderr "usage: tclsh tcl/trim.tcl ?-table TABLE? LOG ?COLD HOT?"
         exit 2
     }
-    if {[catch {trim::logAnswer {*}$argv} answer]} {
+    if {[catch {trim::logAnswer $tablePath {*}$argv} answer]} {
         puts stderr "trim: $answer"
         exit 1
     }

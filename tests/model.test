@@ -211,6 +211,22 @@ test model-icarus-frequency {the model's frequency follows its period equation} 
     modelTest::near [dict get $outputs 0] [modelTest::expectedFrequency] 1e-5
 } -result 1
 
+test model-icarus-early {a comparator that trips before its threshold shortens the ramp} -body {
+    set path [file join $modelTest::work early.txt]
+    set stream [open [file join $modelTest::root tests cases model_parameters.txt]]
+    set text [read $stream]
+    close $stream
+    set stream [open $path w]
+    puts $stream [string map {"delay_high_0 140e-9" "delay_high_0 -50e-9"} $text]
+    close $stream
+    set outputs [converter::run $modelTest::image $path {{frequency 27 76 0 20}} $modelTest::work]
+    set current [modelTest::core 66e-9 1.3 0.0 8e-3 27]
+    set sink [expr {0.9 * $current}]
+    set period [expr {4.5e-12 * 0.4 * (1.0 / $current + 1.0 / $sink)
+                      - 50e-9 * (1.0 + $current / $sink) + 110e-9 * (1.0 + $sink / $current)}]
+    modelTest::near [dict get $outputs 0] [expr {1.0 / $period}] 1e-5
+} -result 1
+
 test model-icarus-count {the logic counts both DIR edges of the model} -body {
     set outputs [converter::run $modelTest::image [file join $modelTest::root tests cases model_parameters.txt] \
         {{conversion 27 76 0 2}} $modelTest::work]

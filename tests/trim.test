@@ -75,7 +75,7 @@ proc windowsOf {sum} {
 
 # Exit status and output of the tester-log command line
 proc runLog {args} {
-    set status [catch {exec [info nameofexecutable] [file join $::root tcl trim.tcl] {*}$args 2>@1} output options]
+    set status [catch {exec [info nameofexecutable] [file join $::root tcl trim.tcl] -table [file join $::root tests cases trim_ladder_gains.txt] {*}$args 2>@1} output options]
     if {$status} {
         set status [lindex [dict get $options -errorcode] end]
         regsub {\nchild process exited abnormally$} $output {} output
@@ -216,7 +216,7 @@ test trim-reach-inside {ten counts less of rise is inside the reach at each end}
 
 test trim-reach-edge {pass 2 stops at code 127} -body {
     # Gain 1.4954 at code 127 needs 2.6749 counts/K, a rise of 3638
-    trim::secondPassCodes [trim::ladderGains [file join $root spice thermo_ladder_taps.txt]] \
+    trim::secondPassCodes [trim::gainTable [file join $root tests cases trim_ladder_gains.txt]] \
         [list [list 76 0 [windowsOf 17208]] [list 76 85 [windowsOf [expr {17208 + 3638}]]]]
 } -result {126 127}
 
@@ -272,40 +272,50 @@ test trim-log-empty {a log without readings} -setup {
     removeFile trim_empty.log
 } -match glob -result {1 {trim: * holds no readings}}
 
-# Product gain table
+# Gain tables
 
-test trim-ladder-table {the ladder's table has 128 codes, 1 at code 76 and rises} -body {
-    set table [trim::ladderGains [file join $root spice thermo_ladder_taps.txt]]
-    set rising 1
-    for {set code 1} {$code < 128} {incr code} {
-        if {[dict get $table $code] <= [dict get $table [expr {$code - 1}]]} {
-            set rising 0
-        }
-    }
-    list [dict size $table] [dict get $table 76] $rising \
+test trim-table-known {a gain table of 128 codes, 1 at code 76 and rising, reads back} -body {
+    set table [trim::gainTable [file join $root tests cases trim_ladder_gains.txt]]
+    list [dict size $table] [expr {[dict get $table 76] == 1.0}] \
         [format %.5f [dict get $table 0]] [format %.5f [dict get $table 127]]
-} -result {128 1.0 1 0.56380 1.49537}
+} -result {128 1 0.56380 1.49537}
 
-test trim-ladder-missing {a tap file with one tap missing} -setup {
-    set stream [open [file join $root spice thermo_ladder_taps.txt]]
+test trim-table-product {the product's table from the model reads and rises} -body {
+    set table [trim::gainTable [file join $root model trim_gains_tt.txt]]
+    list [dict size $table] [expr {[dict get $table 0] < 0.7}] [expr {[dict get $table 127] > 1.3}]
+} -result {128 1 1}
+
+test trim-table-missing {a table with one code missing} -setup {
+    set stream [open [file join $root tests cases trim_ladder_gains.txt]]
     set lines [split [string trimright [read $stream] \n] \n]
     close $stream
-    set short [makeFile [join [lreplace $lines 50 50] \n] trim_taps_short.txt]
+    set short [makeFile [join [lreplace $lines 50 50] \n] trim_table_short.txt]
 } -body {
-    trim::ladderGains $short
+    trim::gainTable $short
 } -cleanup {
-    removeFile trim_taps_short.txt
-} -returnCodes error -match glob -result {*line 51: '48 *' is not tap 47 and its resistance}
+    removeFile trim_table_short.txt
+} -returnCodes error -match glob -result {*line 51: '49 *' is not code 48 and its gain}
 
-test trim-ladder-short {a tap file that stops early} -setup {
-    set stream [open [file join $root spice thermo_ladder_taps.txt]]
+test trim-table-short {a table that stops early} -setup {
+    set stream [open [file join $root tests cases trim_ladder_gains.txt]]
     set lines [split [string trimright [read $stream] \n] \n]
     close $stream
-    set short [makeFile [join [lrange $lines 0 end-1] \n] trim_taps_end.txt]
+    set short [makeFile [join [lrange $lines 0 end-1] \n] trim_table_end.txt]
 } -body {
-    trim::ladderGains $short
+    trim::gainTable $short
 } -cleanup {
-    removeFile trim_taps_end.txt
-} -returnCodes error -match glob -result {* holds 127 taps, not 128}
+    removeFile trim_table_end.txt
+} -returnCodes error -match glob -result {* holds 127 codes, not 128}
+
+test trim-table-falling {a gain that falls with the code} -setup {
+    set stream [open [file join $root tests cases trim_ladder_gains.txt]]
+    set lines [split [string trimright [read $stream] \n] \n]
+    close $stream
+    set falling [makeFile [join [lreplace $lines 10 10 "8 0.1"] \n] trim_table_falling.txt]
+} -body {
+    trim::gainTable $falling
+} -cleanup {
+    removeFile trim_table_falling.txt
+} -returnCodes error -match glob -result {*the gain does not rise with the code}
 
 cleanupTests

@@ -101,3 +101,10 @@ run gives no figure instead of a wrong one. The converter benches use KLU, which
 17% faster than the default solver with the same result. The comparator benches use
 the default solver, because KLU stalled on them (see the note on the comparator
 bench's run time).
+
+The agree bench counts one whole DIR period on transistors at 25 ns steps, and the
+model's loop runs on the stand-in current take the same step. Run with both at
+12.5 ns (``signoff sim signoff/thermo.toml agree --at step=12.5e-9``, ROT low, all
+three corners at −20, 27 and 100 °C), the transistors' frequency moved by at most
+3 Hz (0.01%) and the model's agreement by at most 0.0013 points, from −0.0595 to
++0.0819% at 25 ns against −0.0592 to +0.0821% at 12.5 ns, beside the row's ±0.5%.

@@ -18,7 +18,7 @@ proc fail {message} {
 file mkdir build/convert
 if {[catch {
     set image [converter::build build/convert]
-    set table [trim::ladderGains spice/thermo_ladder_taps.txt]
+    set table [trim::gainTable model/trim_gains_tt.txt]
     set words [trim::run [list converter::reader $image model/parameters_tt.txt build/convert] $table]
 } message]} {
     fail "trim on the model: $message"
@@ -53,6 +53,6 @@ set count [expr {2.0 * 0.02 * $frequency}]
 set difference [expr {$count - $offset}]
 set reading [expr {$difference + double($numerator) / (1 << $shift) * $difference * ($difference - 340.0)}]
 puts [format "trim words from the model at tt: TRIM %d, OFFSET %d" $code $offset]
-puts [format "pulse frequency on transistors at tt, 27 C: %.1f Hz (whole periods, both ROT states)" $frequency]
+puts [format "pulse frequency on transistors at tt, 27 C: %.1f Hz (one whole period, ROT low)" $frequency]
 puts [format "count in a 20 ms window: %.1f" $count]
 puts [format "temperature: %.2f C" [expr {$reading / 4.0}]]

@@ -180,6 +180,7 @@ proc blocks::loop {folder front} {
     variable centre
     variable loopTemperatures
     variable loopStep
+    variable origin
 
     set lines [list .control "set wr_singlescale" "set wr_vecnames" \
         "save v(vint) v(dir) v(vrefc) v(vl) v(period_done)" "stop when v(period_done) > 0.5"]
@@ -187,7 +188,9 @@ proc blocks::loop {folder front} {
         set bias [expr {-[frontValue $front $centre 0 i(vmcmph) $celsius]}]
         lappend lines "option temp=$celsius" "alter ibint dc = $bias" "alter ibota dc = $bias" \
             "alter ibcmph dc = $bias" "alter ibcmpl dc = $bias"
-        foreach rotation {0 1} {
+        # The other ROT state only at the origin: its comparators' offsets
+        # change sign, and the delay they add scales with the ramp
+        foreach rotation [expr {$celsius == $origin ? {0 1} : {0}}] {
             set current [expr {-[frontValue $front $centre $rotation i(vmiout) $celsius]}]
             set limit [expr {2e-6 + 3.0 * 2.0 * 4.6e-12 * 0.4 / $current}]
             lappend lines "alter iin dc = $current" "alter vrot dc = [expr {$rotation ? {$&vddc} : 0}]" \
@@ -203,7 +206,7 @@ proc blocks::loop {folder front} {
     set level [expr {[environment SIGNOFF_VDD] / 2.0}]
     set result [dict create]
     foreach celsius $loopTemperatures {
-        foreach rotation {0 1} {
+        foreach rotation [expr {$celsius == $origin ? {0 1} : {0}}] {
             set data [wave::read [file join $folder loop_${celsius}_$rotation.txt] {time v(vint) v(dir) v(vrefc) v(vl)}]
             dict set result $celsius $rotation [fit::loop $data $level]
         }
@@ -270,17 +273,14 @@ proc blocks::parameters {front loop} {
     dict set parameters polynomial source_ratio [fit::polynomial $frontTemperatures $sources $origin]
     dict set parameters polynomial sink_ratio [fit::polynomial $frontTemperatures $sinks $origin]
 
-    # Loop: capacitance from the rise rate, thresholds, and the delays scaled
-    # so that the loop run's own period comes back exactly
+    # Loop: capacitance from the rise rate, thresholds and the delays
     set capacitances {}
     set highs {}
     set lows {}
-    foreach rotation {0 1} {
-        set delaysHigh {}
-        set delaysLow {}
-        foreach celsius $loopTemperatures {
-            set run [dict get $loop $celsius $rotation]
-            set source [expr {[frontValue $front $centre $rotation i(vvint) $celsius]}]
+    set delays [dict create]
+    dict for {celsius runs} $loop {
+        dict for {rotation run} $runs {
+            set source [frontValue $front $centre $rotation i(vvint) $celsius]
             set sink [expr {-[frontValue $front $centre $rotation i(vidle) $celsius]}]
             set capacitance [expr {$source / [dict get $run rise_rate]}]
             lappend capacitances $capacitance
@@ -288,15 +288,39 @@ proc blocks::parameters {front loop} {
             lappend lows [dict get $run low]
             set window [expr {[dict get $run high] - [dict get $run low]}]
             set ramps [expr {$capacitance * $window * (1.0 / $source + 1.0 / $sink)}]
+            # The delays, moved alike so that the run's own period comes back
             set high [dict get $run delay_high]
             set low [dict get $run delay_low]
-            set weighted [expr {$high * (1.0 + $source / $sink) + $low * (1.0 + $sink / $source)}]
+            set upWeight [expr {1.0 + $source / $sink}]
+            set downWeight [expr {1.0 + $sink / $source}]
             set dead [expr {[dict get $run period] - $ramps}]
-            if {$weighted <= 0.0 || $dead <= 0.0} {
-                error "no comparator delay left in the loop run at $celsius C, ROT $rotation"
-            }
-            lappend delaysHigh [expr {$high * $dead / $weighted}]
-            lappend delaysLow [expr {$low * $dead / $weighted}]
+            set shift [expr {($dead - $high * $upWeight - $low * $downWeight) / ($upWeight + $downWeight)}]
+            dict set delays $celsius $rotation [list [expr {$high + $shift}] [expr {$low + $shift}]]
+        }
+    }
+
+    # The second ROT state away from the origin: its difference from the
+    # first at the origin, scaled by each ramp's rate
+    lassign [dict get $delays $origin 0] highOrigin lowOrigin
+    lassign [dict get $delays $origin 1] highOther lowOther
+    set riseOrigin [dict get $loop $origin 0 rise_rate]
+    set fallOrigin [dict get $loop $origin 0 fall_rate]
+    foreach celsius $loopTemperatures {
+        if {[dict exists $delays $celsius 1]} continue
+        lassign [dict get $delays $celsius 0] high low
+        set rise [dict get $loop $celsius 0 rise_rate]
+        set fall [dict get $loop $celsius 0 fall_rate]
+        dict set delays $celsius 1 [list \
+            [expr {$high + ($highOther - $highOrigin) * $riseOrigin / $rise}] \
+            [expr {$low + ($lowOther - $lowOrigin) * $fallOrigin / $fall}]]
+    }
+    foreach rotation {0 1} {
+        set delaysHigh {}
+        set delaysLow {}
+        foreach celsius $loopTemperatures {
+            lassign [dict get $delays $celsius $rotation] high low
+            lappend delaysHigh $high
+            lappend delaysLow $low
         }
         dict set parameters polynomial delay_high_$rotation [fit::polynomial $loopTemperatures $delaysHigh $origin 2]
         dict set parameters polynomial delay_low_$rotation [fit::polynomial $loopTemperatures $delaysLow $origin 2]

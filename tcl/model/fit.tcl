@@ -103,7 +103,9 @@ proc fit::evaluate {coefficients x origin} {
 # One loop run on the stand-in current: the ramp slopes between two levels
 # inside the window, the thresholds, the delay from each threshold crossing
 # to the DIR edge that ends the ramp, and the period between the first and
-# the third DIR edges. DIR falls when VINT reaches VH.
+# the third DIR edges. DIR falls when VINT reaches VH. A comparator's offset
+# can trip it before VINT reaches its threshold, so each crossing is taken on
+# the straight ramp, and a delay can come out negative.
 proc fit::loop {data level} {
     set times [wave::column $data time]
     set vint [wave::column $data v(vint)]
@@ -131,23 +133,24 @@ proc fit::loop {data level} {
     set upHigh [lindex [wave::cross $times $vint $upper rise] 0]
     set downHigh [lsearch -inline -real -bisect [wave::cross $times $vint $upper fall] $rise]
     set downLow [lsearch -inline -real -bisect [wave::cross $times $vint $lower fall] $rise]
-    set highCross [lindex [wave::cross $times $vint $high rise] 0]
-    set lowCross [lsearch -inline -real -bisect [wave::cross $times $vint $low fall] $rise]
-    foreach name {upLow upHigh downHigh downLow highCross lowCross} {
+    foreach name {upLow upHigh downHigh downLow} {
         if {[set $name] eq ""} {
             error "VINT never made its $name crossing"
         }
     }
-    if {!($upLow < $upHigh && $upHigh < $highCross && $highCross < $fall && $fall < $downHigh
-          && $downHigh < $downLow && $downLow < $lowCross && $lowCross < $rise)} {
+    if {!($upLow < $upHigh && $upHigh < $fall && $fall < $downHigh && $downHigh < $downLow && $downLow < $rise)} {
         error "the loop run's crossings are out of order"
     }
 
     set span [expr {$upper - $lower}]
+    set riseRate [expr {$span / ($upHigh - $upLow)}]
+    set fallRate [expr {$span / ($downLow - $downHigh)}]
+    set highCross [expr {$upHigh + ($high - $upper) / $riseRate}]
+    set lowCross [expr {$downLow + ($lower - $low) / $fallRate}]
     return [dict create \
         high $high low $low \
-        rise_rate [expr {$span / ($upHigh - $upLow)}] \
-        fall_rate [expr {$span / ($downLow - $downHigh)}] \
+        rise_rate $riseRate \
+        fall_rate $fallRate \
         delay_high [expr {$fall - $highCross}] \
         delay_low [expr {$rise - $lowCross}] \
         period [expr {$again - $fall}]]

@@ -56,13 +56,32 @@ offsets changes sign at mid-window and cancels to first order in the count.
 | CLK | input | 1 MHz | logic |
 | RST_N | input | active low, held at least 500 µs after VDD | logic reset, latch set, integrator parked at VL |
 | TRIM[6:0] | input | design centre 76 | gain trim, a higher code gives a higher gain |
-| OFFSET[11:0] | input | near 1093 after trim | subtracted from the count |
-| DOUT[12:0] | output | two's complement | count − OFFSET, zero out of reset |
-| VALID | output | one clock high | a new DOUT |
+| OFFSET[11:0] | input | from the trim, 1199 on the model at tt | subtracted from the count; 0 bypasses the correction |
+| DOUT[12:0] | output | two's complement | D + round(K·D·(D − 340)) with D = count − OFFSET, 4 LSB per kelvin, zero out of reset |
+| VALID | output | one clock high, 15 clocks after the window | a new DOUT |
 
-The logic does not report the first window after reset or after a change of TRIM. When the
-curvature correction is added, it will be bypassed while OFFSET is 0, so that DOUT then
-carries the raw count that the trim procedure reads.
+The logic does not report the first window after reset or after a change of TRIM. At a
+window's end it registers D = count − OFFSET, and a shift-and-add multiplier forms the
+curvature correction K·D·(D − 340) over the next 14 clocks, with K = 5/2^17 from the
+converter model at tt. The correction is zero at the trim points (D = 0 at 0 °C and 340 at
+85 °C) and is bypassed while OFFSET is 0, so that DOUT then carries the raw count that the
+trim procedure reads. The datasheet (doc/datasheet.rst) gives the trim procedure as a tester
+runs it, the integration notes and the curvature that remains.
+
+### Converter model and trim
+
+model/thermo_converter_model.sv is a real-number model of the analog part. ΔV is I_REF·R(T)
+with the ladder's first- and second-order coefficients, I_OUT is I5/(2 sinh((ΔV + vos)/nU_T)),
+the integrator ramps between its thresholds with its source and sink copies of I_OUT, each
+ramp ends one comparator delay after its threshold, and each ROT exchange adds the charge
+that the core's settling carries. thermo_ctrl itself counts the model's DIR. The model bench
+(tcl/model.tcl) simulates the blocks at each corner and mismatch sample through the kit
+header and cell netlist that signoff gives it, fits the parameters, trims the model with the
+two-pass procedure (tcl/trim.tcl) at 0 and 85 °C on 20 ms windows, and reads the error after
+trim from −20 to 100 °C. The agree bench sets the model's pulse frequency against the
+transistors' at −20, 27 and 100 °C at each corner. The logic bench (tcl/logic.tcl,
+benches/logic_tb.sv) trims the model with the same procedure and checks every report of
+thermo_ctrl against a reference written from the logic's description.
 
 ## Results
 
@@ -181,8 +200,10 @@ verdict, and only SIGNOFF PASS is signed off), ngspice 45 with XSPICE and d_cosi
 Verilator, Yosys, Icarus Verilog, OpenROAD, KLayout, and tclsh 8.6 with tcllib. The sky130A
 kit must be under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`.
 
-The main job is one whole-circuit conversion at tt, with the logic in d_cosim over a
-250-clock window. It prints the logic's count and the pulse frequency:
+The main job is one conversion at tt: the trim procedure finds TRIM and OFFSET on the
+converter model at tt, the converter runs on transistors at that code for one whole period,
+and the pulse frequency is read as the logic reads a 20 ms window. It prints the trim
+words, the pulse frequency and the temperature in °C:
 
     make convert
 
