@@ -12,7 +12,7 @@ GATES := build/routed/thermo_ctrl_gates.spice
 NETLISTS := build/gen/thermo_ladder.spice build/gen/thermo_tapmux.spice
 LAYOUTS := build/layout/thermo_ladder.gds build/layout/thermo_core.gds
 
-.PHONY: all cosim flow gates netlists layout extracted image plots test convert curvature model-parameters trim-table crossings trim-cover core-mismatch clean
+.PHONY: all cosim flow gates netlists layout extracted image plots test convert curvature curvature-left model-parameters trim-table crossings trim-cover core-mismatch clean
 
 all: cosim flow gates netlists layout extracted
 
@@ -87,7 +87,7 @@ doc/img/thermo_ladder.png: build/layout/thermo_ladder.gds tcl/make/layout_image.
 doc/img/thermo_core.png: build/layout/thermo_core.gds tcl/make/layout_image.tcl
 	$(TCLSH) tcl/make/layout_image.tcl $< $@
 
-# The datasheet's plots from the last signoff run (python3 with matplotlib)
+# The datasheet's plots and table from the last signoff run (python3 with matplotlib)
 plots:
 	$(TCLSH) tcl/make/plots.tcl
 
@@ -109,6 +109,12 @@ core-mismatch:
 # Curvature constant of the logic from the converter model at tt
 curvature: extracted
 	$(TCLSH) tcl/make/curvature.tcl
+
+# Curvature left after trim on the model, PARAMETERS= one or more parameter files
+# (default the typical one; the model bench leaves one in each run folder)
+PARAMETERS ?= model/parameters_tt.txt
+curvature-left:
+	$(TCLSH) tcl/make/curvature_left.tcl $(PARAMETERS)
 
 # The converter model's typical parameters, which the logic bench reads
 model-parameters: extracted

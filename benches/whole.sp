@@ -6,7 +6,7 @@
 .param vdd=1.8
 .param reset_hold=20u
 .param clock_period=1u
-.param step=50n
+.param step=25n
 .param window_cycles=250
 * Reset, the trim restart three clocks after release, one unreported window,
 * one reported window, the report 15 clocks later and two clocks to read it

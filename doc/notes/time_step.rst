@@ -90,8 +90,9 @@ README. The trim-cover slope at code 127 read 134.96, 108.92 and 177.47 Hz/K at
 The startup bench reads a time against a 200 µs limit. It takes 200 ns steps
 and starts the clock 20 µs before release, and read 24.06 µs at tt against
 24.30 µs at 100 ns. The whole-circuit bench counts DIR edges and checks the
-count to ±1 and the frequency to ±25%, and keeps 50 ns steps. Its halving was
-not run.
+count to ±1 and the frequency to ±25%. It ran 50 ns steps until the latch
+glitched at ff_hot (see the note on that glitch) and now runs 25 ns, which read
+the same counts at tt and ss_cold as 50 ns. A run at 12.5 ns was not made.
 
 The supply-current bench keeps the damped trapezoidal rule at the default tolerances,
 with 100 ps clock edges (see the note on its run time), because the kit's flops

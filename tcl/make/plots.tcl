@@ -1,4 +1,5 @@
-# The datasheet's plots from the last signoff run of signoff/thermo.toml
+# The datasheet's plots and its table of characteristics from the last
+# signoff run of signoff/thermo.toml
 #
 # usage: tclsh tcl/make/plots.tcl ?SPEC_FOLDER?
 
@@ -14,4 +15,8 @@ if {[catch {exec python3 plot/datasheet.py $spec doc/img 2>@1} message]} {
     puts stderr "plots: $message"
     exit 1
 }
-puts "plots: doc/img/iout_temperature.png doc/img/error_after_trim.png doc/img/frequency_supply.png"
+if {[catch {exec python3 plot/datasheet_table.py [file join $spec table.md] doc/datasheet_table.rst 2>@1} message]} {
+    puts stderr "plots: $message"
+    exit 1
+}
+puts "plots: doc/img/iout_temperature.png doc/img/error_after_trim.png doc/img/frequency_supply.png doc/datasheet_table.rst"

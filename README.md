@@ -180,8 +180,10 @@ one that is worse or close:
 | fast | ff_n40C_1v95 | 1.95 V | −40 °C | below 1.98 V, so slightly optimistic for hold |
 
 At both supplies −40 °C gave longer paths and less hold slack than the kit's 100 °C library.
-The routed logic has 277 cells (without fill and tap cells) on a die of 86.6 × 86.6 µm, and
-the flow takes about 90 s on two cores.
+The routed logic has 872 cells (117 flops, without fill and tap cells) on a die of
+146 × 146 µm, and the flow takes about two minutes on two cores. The curvature correction
+is more than half of it: Yosys maps the RTL to 760 cells, and to 330 with the correction
+left out.
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -235,6 +237,8 @@ These runs are longer than CI allows and are make targets. Their records are com
 |---|---|
 | spice/ | one subcircuit per block, and thermo_analog, the analog top that the benches include |
 | rtl/ | thermo_ctrl and its d_cosim wrapper |
+| model/ | the converter's real-number model, its testbench, its typical parameters and the trim's gain table (both generated, see their first lines) |
+| plot/ | the script that draws the datasheet's plots |
 | flow/ | the stock flow's configuration and the logic's timing constraints |
 | layout/ | the Magic scripts that draw the ladder and the core |
 | benches/ | ngspice decks, one per bench, and their shared drivers in benches/lib |
