@@ -176,12 +176,79 @@ Integration notes
 Characteristics
 ---------------
 
-RESULTS_TABLE
+Every figure below comes from ``signoff run signoff/thermo.toml`` in the ``.ci/run`` of
+commit c4f45a2 on 2026-12-24 (56 minutes on 8 cores). Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V,
+−20 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 °C, low). "Worst" is the
+figure nearest its limit, at the corner named under "Where", and the source says whether it
+comes from the model, from transistors (with the ladder and the core simulated from their
+extracted layouts and every other block from its schematic), from the RTL or from the
+routed layout. The rows are the specification's and the project's own. The ladder's
+coefficient misses its row, and three recorded attempts showed it out of reach with the
+kit's resistors. The stretch rows gate nothing.
+
+.. include:: datasheet_table.rst
+
+Not in the table: the trim-cover rows run outside CI (``make trim-cover``). The slope at
+code 127 reads 107.43 Hz/K at ss_cold (mean −3σ, at least 100) and at code 0 75.75 Hz/K at
+ff_hot (mean +3σ, at most 100). The crossing runs (``make crossings``) meet every row except
+the VH comparator's delay at ss, 1.62 V and 100 °C (156.7 ns against the project's 150 ns),
+where its change over the supply range is 2.44 ns, inside the 5 ns that the supply row's
+budget needs.
 
 Curvature
 ---------
 
-CURVATURE_TEXT
+After a two-point trim the reading still bends, because the ladder's resistance rises with
+temperature (+217 ppm/K first order, with a second-order term), and the sinh term, the loop
+delay and the core's slope factor add to it. On the model at tt without the correction the
+error after trim runs from −0.28 °C at −20 °C through +0.25 °C between 30 and 60 °C to
+−0.22 °C at 100 °C. The logic's correction with K = 5/2^17 (the model at tt gave
+3.73e-5) takes that to within ±0.13 °C at tt. K is the tt constant, and the other corners
+bend a little differently, so the error left after the correction is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - °C
+     - tt
+     - ss_cold
+     - ff_hot
+   * - −20
+     - −0.03
+     - +0.25
+     - −0.03
+   * - 0
+     - 0.00
+     - +0.25
+     - 0.00
+   * - 20
+     - −0.03
+     - +0.09
+     - −0.06
+   * - 40
+     - 0.00
+     - +0.13
+     - −0.06
+   * - 60
+     - 0.00
+     - +0.06
+     - −0.13
+   * - 80
+     - +0.13
+     - +0.13
+     - −0.13
+   * - 100
+     - +0.03
+     - 0.00
+     - −0.25
+
+Each entry is the mean of 8 windows of the model without mismatch, trimmed by the
+procedure, so it carries about ±0.03 °C of count quantization. The worst is +0.38 °C at
+−10 °C at ss_cold. The entries come from ``make curvature-left`` on the parameter files
+that the model bench of the CI run above left at each corner (``model_parameters.txt`` in
+its run folders). With mismatch and a single window a conversion, the error after trim is
+at most 0.75 °C (row ``trim_error``).
 
 Plots
 -----

@@ -86,13 +86,15 @@ thermo_ctrl against a reference written from the logic's description.
 ## Results
 
 Every figure below comes from `signoff run signoff/thermo.toml` in the `.ci/run` of commit
-08faf7c on 2026-12-24, which took 22 minutes on 8 cores. The ladder and the core are
-simulated from their extracted layouts and every other block from its schematic. The rows
-are the specification's and the project's own. Corners are tt (1.8 V, 27 °C), ss_cold (ss,
-1.62 V, −20 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 °C, low). "Worst"
-is the figure nearest its limit, at the corner named under "Where". Rows not measured come
-with a later part and stand on `signoff/pending`, which CI prints, as does the ladder's
-coefficient, which three recorded attempts showed out of reach with the kit's resistors.
+c4f45a2 on 2026-12-24, which took 56 minutes on 8 cores. The ladder and the core are
+simulated from their extracted layouts and every other block from its schematic; the model's
+rows come from the converter model fitted to those block runs, the logic's from the RTL and
+the flow's from the routed layout (the datasheet, doc/datasheet.rst, names the source of
+each row). The rows are the specification's and the project's own. Corners are tt (1.8 V,
+27 °C), ss_cold (ss, 1.62 V, −20 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
+100 °C, low). "Worst" is the figure nearest its limit, at the corner named under "Where".
+The ladder's coefficient misses its row, and three recorded attempts showed it out of reach
+with the kit's resistors; it stands on `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -102,26 +104,26 @@ coefficient, which three recorded attempts showed out of reach with the kit's re
 | Lowest gain that the trim word reaches, against the design-centre code, 27 °C | at most -40 | -40.051 | % | ff_hot temp=27 | -40.911 | -40.051 | met on the schematic |
 | Highest gain that the trim word reaches, against the design-centre code, 27 °C | at least 40 | 41.363 | % | ff_hot temp=27 | 41.363 | 42.407 | met on the schematic |
 | Largest gain step between adjacent trim codes, 27 °C | at most 0.7 | 0.6965 | % | ss_cold temp=27 | 0.6825 | 0.6965 | met on the schematic |
-| Error after two-point trim at 0 and 85 °C, 20 ms conversion, -20 to 100 °C (model, every mismatch sample) | at most 1.5 |  | °C |  |  |  | not measured |
+| Error after two-point trim at 0 and 85 °C, 20 ms conversion, -20 to 100 °C (model, every mismatch sample) | at most 1.5 | 0.75 | °C | ss_cold sample 2 | 0.25 | 0.75 | met on the schematic |
 | Pulse-frequency change from 1.62 to 1.98 V, as equivalent temperature (whole circuit) | at most 1 | 0.90777 | °C | ff_hot | 0.69989 | 0.90777 | met on the schematic |
 | Buffer OTA phase margin in unity gain with its integrator load, worse of the two window ends | at least 55 | 67.13 | deg | ff_hot | 67.13 | 72.39 | met on the schematic |
 | Phase margin of the core's local feedback loops at nodes b and d, worst of both ROT states and trim codes 0, 76 and 127 | at least 45 | 54.59 | deg | ff_hot | 54.59 | 60.67 | met on the schematic |
-| Supply current, whole circuit with the logic clocked at 1 MHz, bench references excluded | at most 6 | 3.357 | uA | tt | 3.357 | 3.357 | met on the schematic |
+| Supply current, whole circuit with the logic clocked at 1 MHz, bench references excluded | at most 6 | 4.483 | uA | tt | 4.483 | 4.483 | met on the schematic |
 | Logic count over its window against the integrator toggles in that window (whole circuit, typical) | at least -1, at most 1 | 0 | counts | tt | 0 | 0 | met on the schematic |
 | Logic count over its window against the integrator toggles in that window (whole circuit) | at least -1, at most 1 | 0 | counts | tt | 0 | 0 | met on the schematic |
 | Time from reset release, after the minimum reset hold that follows power-up, to the second integrator toggle; at most 1% of a 20 ms conversion | at most 200 | 89.099 | us | ss_cold | 19.58 | 89.099 | met on the schematic |
-| Real-number model against transistors on pulse frequency | at least -0.5, at most 0.5 |  | % |  |  |  | not measured |
-| Failed checks of the self-checking logic bench around the converter model | at most 0 |  | checks |  |  |  | not measured |
-| Conversions that the logic bench checked | at least 16 |  | conversions |  |  |  | not measured |
-| Output bits unknown after reset | at most 0 |  | bits |  |  |  | not measured |
-| Output bits that the reset test checked | at least 14 |  | bits |  |  |  | not measured |
-| Routing and antenna violations of the logic after the stock flow | at most 0 |  | count |  |  |  | not measured |
-| Worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Error after two-point trim within ±0.8 °C (model) | at most 0.8 |  | °C |  |  |  | not measured (stretch) |
-| Temperature step of one count in a 20 ms conversion, after trim (model) | at most 0.1 |  | °C |  |  |  | not measured (stretch) |
+| Real-number model against transistors on pulse frequency | at least -0.5, at most 0.5 | 0.0819 | % | ff_hot temp=100 | -0.0595 | 0.0819 | met on the schematic |
+| Failed checks of the self-checking logic bench around the converter model | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| Conversions that the logic bench checked | at least 16 | 22 | conversions | tt | 22 | 22 | met |
+| Output bits unknown after reset | at most 0 | 0 | bits | tt | 0 | 0 | met |
+| Output bits that the reset test checked | at least 14 | 15 | bits | tt | 15 | 15 | met |
+| Routing and antenna violations of the logic after the stock flow | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Worst setup slack, slow corner, 5% derate | at least 0 | 789.74 | ns | tt | 789.74 | 789.74 | met |
+| Worst hold slack, slow corner, 5% derate | at least 0 | 0.5597 | ns | tt | 0.5597 | 0.5597 | met |
+| Worst setup slack, fast corner, 5% derate | at least 0 | 797.41 | ns | tt | 797.41 | 797.41 | met |
+| Worst hold slack, fast corner, 5% derate | at least 0 | 0.1689 | ns | tt | 0.1689 | 0.1689 | met |
+| Error after two-point trim within ±0.8 °C (model) | at most 0.8 | 0.75 | °C | ss_cold sample 2 | 0.25 | 0.75 | met on the schematic (stretch) |
+| Temperature step of one count in a 20 ms conversion, after trim (model) | at most 0.1 | 0.2507 | °C | ss_cold | 0.2499 | 0.2507 | missed on the schematic (stretch) |
 | Highest crossover of the core's local loops at b and d, over both ROT states and trim codes 0, 76 and 127 | at most 100000 | 60230 | Hz | ss_cold | 52520 | 60230 | met on the schematic |
 | VH comparator delay to the latch input on the corner's own integrator ramp, worse of the two ROT states at 1.62 and 1.98 V | at most 150 | 147.83 | ns | ss_cold | 98.62 | 147.83 | met on the schematic |
 | VL comparator delay to the latch input on the corner's own integrator ramp, worse of the two ROT states at 1.62 and 1.98 V | at most 150 | 126.95 | ns | ss_cold | 85.29 | 126.95 | met on the schematic |
@@ -130,7 +132,7 @@ coefficient, which three recorded attempts showed out of reach with the kit's re
 | Shift of the mean trip point of the two ROT states on a 1.6 mV/us ramp when a 10 mV threshold offset is planted on the VINT-side input device, against a pair as built, worse comparator, 1.62 V | at least -0.5, at most 0.5 | -0.018 | mV | ff_hot | -0.018 | 0.005 | met on the schematic |
 | Output falls of both comparators at 1.62 and 1.98 V while ROT toggles twice each way with VINT held 3 mV on the inactive side | at most 0 | 0 | trips | tt | 0 | 0 | met on the schematic |
 | Supply current of the worse comparator with VINT at 0.6 V, bias, switches, blanking and ROT inverter included, averaged over 18 us with four ROT toggles | at most 0.5 | 0.4985 | uA | tt | 0.4985 | 0.4985 | met on the schematic |
-| Pulse frequency from the logic's count, typical corner, within 25% of the design's frequency | at least 22800, at most 38000 | 32000 | Hz | tt | 32000 | 32000 | met on the schematic |
+| Pulse frequency from the logic's count, typical corner, within 25% of the design's frequency | at least 22800, at most 38000 | 30000 | Hz | tt | 30000 | 30000 | met on the schematic |
 | Pulse frequency from the logic's count, slow corner, within 25% of the design's frequency | at least 15700, at most 26100 | 22000 | Hz | ss_cold | 22000 | 22000 | met on the schematic |
 | Pulse frequency from the logic's count, fast corner, within 25% of the design's frequency | at least 35700, at most 59500 | 48000 | Hz | ff_hot | 48000 | 48000 | met on the schematic |
 | Toggles of the core's inverted ROT in each window of the logic, the reported one and the one before | at least 1, at most 1 | 1 | toggles | tt | 1 | 1 | met on the schematic |
@@ -187,13 +189,14 @@ left out.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| worst setup slack | 789.78 ns | 797.67 ns |
-| worst hold slack | 0.641 ns | 0.191 ns |
+| worst setup slack | 789.74 ns | 797.41 ns |
+| worst hold slack | 0.560 ns | 0.169 ns |
 
 The router and check_antennas report no violations. `make gates` turns the flow's
 6_final.v into the subcircuit thermo_ctrl_gates of kit cells that the current bench
-simulates, and `make test` runs a gate-level testbench on 6_final.v in Icarus
-(tcl/gatesim.tcl) with the kit's functional cell models.
+simulates (4.48 µA for the whole circuit at tt; the bench takes about 24 minutes, most of it
+in the logic's devices), and `make test` runs a gate-level testbench and the logic bench on
+6_final.v in Icarus (tcl/gatesim.tcl) with the kit's functional cell models.
 
 ## Running it
 
@@ -205,7 +208,8 @@ kit must be under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`.
 The main job is one conversion at tt: the trim procedure finds TRIM and OFFSET on the
 converter model at tt, the converter runs on transistors at that code for one whole period,
 and the pulse frequency is read as the logic reads a 20 ms window. It prints the trim
-words, the pulse frequency and the temperature in °C:
+words, the pulse frequency and the temperature in °C (TRIM 84, OFFSET 1199,
+32,702 Hz and 27.03 °C at 27 °C when last run):
 
     make convert
 
@@ -221,7 +225,10 @@ bench at one corner, while designing:
     signoff sim signoff/thermo.toml core --corner tt
 
 `.ci/run` installs what it needs, builds everything, runs the tests and then `signoff run`
-on signoff/thermo.toml, signoff/ladder.toml and signoff/core.toml.
+on signoff/thermo.toml, signoff/ladder.toml and signoff/core.toml. It aims at 30 minutes on
+8 cores and now takes about 56: the supply-current bench on the routed logic alone runs
+about 24 minutes, and the planted faults rerun their rows for about 14 minutes after the
+rows themselves (the model's error after trim on its 24 samples among them).
 
 These runs are longer than CI allows and are make targets. Their records are committed:
 
@@ -230,6 +237,11 @@ These runs are longer than CI allows and are make targets. Their records are com
 | `make trim-cover` | rows trim_cover_slow and trim_cover_fast, 8 mismatch samples at each corner | doc/trim_cover_runs.rst |
 | `make crossings` | each block's shortest bench at six crossings of process, supply, temperature and passives | doc/crossing_runs.rst, doc/crossings.rst |
 | `make core-mismatch` | the core alone on 16 fixed seeds at tt, with and without the full rotation | doc/core_mismatch.rst |
+| `make curvature` | the curvature constant K from the model at tt (3.73e-5, fixed in the RTL as 5/2^17) | rtl/thermo_ctrl.sv |
+| `make trim-table` | the trim's gain table from the model at tt | model/trim_gains_tt.txt |
+| `make model-parameters` | the model's typical parameters that the logic bench reads | model/parameters_tt.txt |
+| `make curvature-left` | the error left after trim and correction on model parameter files, mean of 8 windows | doc/datasheet.rst |
+| `make plots` | the datasheet's plots and table from the last sign-off run (needs matplotlib from PyPI) | doc/img, doc/datasheet_table.rst |
 
 ## Layout of the repository
 
