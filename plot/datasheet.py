@@ -28,6 +28,16 @@ def figures(path):
     return values
 
 
+def finish(fig, axis, labels, title, path, legend_size=None):
+    axis.set_xlabel(labels[0])
+    axis.set_ylabel(labels[1])
+    axis.set_title(title)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=legend_size)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def core_plot(spec, output):
     fig, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     for corner in CORNERS:
@@ -39,13 +49,8 @@ def core_plot(spec, output):
         temperatures = sorted(mean)
         currents = [1e9 * sum(mean[t]) / len(mean[t]) for t in temperatures]
         axis.plot(temperatures, currents, marker=".", color=COLOURS[corner], label=corner)
-    axis.set_xlabel("Temperature (°C)")
-    axis.set_ylabel("I_OUT (nA), code 76")
-    axis.set_title("Core output current, extracted core")
-    axis.grid(alpha=0.3)
-    axis.legend()
-    fig.tight_layout()
-    fig.savefig(output / "iout_temperature.png")
+    finish(fig, axis, ("Temperature (°C)", "I_OUT (nA), code 76"), "Core output current, extracted core",
+           output / "iout_temperature.png")
 
 
 def error_plot(spec, output):
@@ -69,13 +74,8 @@ def error_plot(spec, output):
         labelled.add(corner)
     axis.axhline(1.5, color="black", linewidth=0.8, linestyle="--")
     axis.axhline(-1.5, color="black", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("Temperature (°C)")
-    axis.set_ylabel("DOUT/4 − T (°C)")
-    axis.set_title("Error after trim at 0 and 85 °C, model")
-    axis.grid(alpha=0.3)
-    axis.legend()
-    fig.tight_layout()
-    fig.savefig(output / "error_after_trim.png")
+    finish(fig, axis, ("Temperature (°C)", "DOUT/4 − T (°C)"), "Error after trim at 0 and 85 °C, model",
+           output / "error_after_trim.png")
 
 
 def supply_plot(spec, output):
@@ -85,13 +85,8 @@ def supply_plot(spec, output):
         low, high = values["freq_low_hz"], values["freq_high_hz"]
         axis.plot([1.62, 1.98], [0.0, 100.0 * (high / low - 1.0)], marker="o", color=COLOURS[corner],
                   label=f"{corner}, {low / 1e3:.2f} kHz at 1.62 V")
-    axis.set_xlabel("Supply (V)")
-    axis.set_ylabel("Pulse frequency change (%)")
-    axis.set_title("Pulse frequency against supply, whole circuit")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(output / "frequency_supply.png")
+    finish(fig, axis, ("Supply (V)", "Pulse frequency change (%)"), "Pulse frequency against supply, whole circuit",
+           output / "frequency_supply.png", legend_size=8)
 
 
 def main():

@@ -16,6 +16,10 @@ namespace eval blocks {
     variable exchanges {20e-6 220e-6}
     variable exchangeEnd 420e-6
     variable loopStep 25n
+    # The design's integrating capacitance and window, which bound a loop
+    # run at three periods of its stand-in current
+    variable capacitance 4.6e-12
+    variable window 0.4
 }
 
 proc blocks::environment {name} {
@@ -43,10 +47,18 @@ proc blocks::codeLines {code} {
     set lines {}
     set bit 0
     foreach value [bits $code] {
-        lappend lines "alter vt$bit dc = [expr {$value ? {$vddc} : 0}]"
+        lappend lines "alter vt$bit dc = [expr {$value ? {$&vddc} : 0}]"
         incr bit
     }
-    return [string map [list {$vddc} {$&vddc}] $lines]
+    return $lines
+}
+
+# ROT states of the loop runs at a temperature: the second state only at the
+# origin, because its comparators' offsets change sign and the delay that
+# they add scales with the ramp
+proc blocks::loopRotations {celsius} {
+    variable origin
+    return [expr {$celsius == $origin ? {0 1} : {0}}]
 }
 
 proc blocks::ngspice {folder deck} {
@@ -85,7 +97,7 @@ proc blocks::front {folder {exchange 1}} {
     variable exchangeEnd
 
     set columns {i(vmiout) difference i(vvint) i(vidle) i(vmcmph) i(vmcmpl) i(vmota) i(vmint) tap}
-    set saved "i(vmiout) difference i(vvint) i(vidle) i(vmcmph) i(vmcmpl) i(vmota) i(vmint) tap"
+    set saved [join $columns]
     set first [lindex $frontTemperatures 0]
     set last [lindex $frontTemperatures end]
     set step [expr {[lindex $frontTemperatures 1] - $first}]
@@ -180,7 +192,8 @@ proc blocks::loop {folder front} {
     variable centre
     variable loopTemperatures
     variable loopStep
-    variable origin
+    variable capacitance
+    variable window
 
     set lines [list .control "set wr_singlescale" "set wr_vecnames" \
         "save v(vint) v(dir) v(vrefc) v(vl) v(period_done)" "stop when v(period_done) > 0.5"]
@@ -188,11 +201,9 @@ proc blocks::loop {folder front} {
         set bias [expr {-[frontValue $front $centre 0 i(vmcmph) $celsius]}]
         lappend lines "option temp=$celsius" "alter ibint dc = $bias" "alter ibota dc = $bias" \
             "alter ibcmph dc = $bias" "alter ibcmpl dc = $bias"
-        # The other ROT state only at the origin: its comparators' offsets
-        # change sign, and the delay they add scales with the ramp
-        foreach rotation [expr {$celsius == $origin ? {0 1} : {0}}] {
+        foreach rotation [loopRotations $celsius] {
             set current [expr {-[frontValue $front $centre $rotation i(vmiout) $celsius]}]
-            set limit [expr {2e-6 + 3.0 * 2.0 * 4.6e-12 * 0.4 / $current}]
+            set limit [expr {2e-6 + 3.0 * 2.0 * $capacitance * $window / $current}]
             lappend lines "alter iin dc = $current" "alter vrot dc = [expr {$rotation ? {$&vddc} : 0}]" \
                 "tran $loopStep $limit" "wrdata loop_${celsius}_$rotation.txt v(vint) v(dir) v(vrefc) v(vl)"
         }
@@ -206,7 +217,7 @@ proc blocks::loop {folder front} {
     set level [expr {[environment SIGNOFF_VDD] / 2.0}]
     set result [dict create]
     foreach celsius $loopTemperatures {
-        foreach rotation [expr {$celsius == $origin ? {0 1} : {0}}] {
+        foreach rotation [loopRotations $celsius] {
             set data [wave::read [file join $folder loop_${celsius}_$rotation.txt] {time v(vint) v(dir) v(vrefc) v(vl)}]
             dict set result $celsius $rotation [fit::loop $data $level]
         }
