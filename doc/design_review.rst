@@ -277,7 +277,10 @@ and checked here, and no reviewer outside the work has read them yet.
      - A shift-and-add product over 14 clocks after the window, so the report comes 15
        clocks after the window's last clock instead of one. K rounded to 5/2^17 (the model
        gave 3.73e-5) so that K·D is one adder. The routed logic is still about three times
-       the first cut, and the current bench takes about 24 minutes.
+       the first cut. The current bench took about 24 minutes and ran past signoff's 30
+       minutes in one CI run; with relaxed absolute tolerances, a clock that starts four
+       clocks before the averaged period and a check that the logic counted every clock,
+       it takes about 12.
      - tcltests ``ctrl``, ``cosim`` and ``ctrl_gatesim``, the logic bench on the RTL and on
        the routed netlist, row ``supply_current``.
    * - C2

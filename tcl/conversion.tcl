@@ -122,20 +122,71 @@ proc conversion::togglesPerWindow {edges ends window} {
 
 # Mean supply current over exactly one DIR period, the first that starts
 # after settle. edges holds both directions in time order. The period must
-# hold at least minimumClocks clocks. Returns the mean and the period.
-proc conversion::meanOverPeriod {times currents edges settle minimumClocks clockPeriod} {
+# hold at least minimumClocks rising edges of the clock (clockEdges), so that
+# the logic's activity of that many clocks is in the mean. Returns the mean
+# and the period.
+proc conversion::meanOverPeriod {times currents edges settle minimumClocks clockEdges} {
     set after [edgesIn $edges $settle Inf]
     if {[llength $after] < 3} {
         error "no whole DIR period after [expr {$settle * 1e6}] us"
     }
     set from [lindex $after 0]
     set to [lindex $after 2]
-    # In the current bench DIR switches on the steps that the clock edges
-    # force, so a period of 32 clocks can read a few ps short. A shortfall of
-    # up to 1 ns counts as whole clocks.
-    set clocks [expr {($to - $from) / $clockPeriod}]
-    if {($to - $from) + 1e-9 < $minimumClocks * $clockPeriod} {
-        error "the DIR period holds [format %.1f $clocks] clocks, fewer than $minimumClocks"
+    set clocks [llength [edgesIn $clockEdges $from $to]]
+    if {$clocks < $minimumClocks} {
+        error "the DIR period holds $clocks rising clock edges, fewer than $minimumClocks"
     }
     return [list [wave::mean $times $currents $from $to] [expr {$to - $from}]]
+}
+
+# Start of the current bench's averaging: settleClocks clock periods after the
+# clock's first rising edge. The bench starts its clock late, so that the
+# logic runs only from a few clocks before the DIR period it averages over.
+proc conversion::clockedSettle {clockEdges settleClocks clockPeriod} {
+    if {[llength $clockEdges] == 0} {
+        error "the clock never rose"
+    }
+    return [expr {[lindex $clockEdges 0] + $settleClocks * $clockPeriod}]
+}
+
+# Checks that the logic counted while its current was averaged. cycles and
+# counts are the window counter and the DIR count half a clock after each
+# rising clock edge. From the first edge at or after from on, the window
+# counter must rise by one each clock, and the count by the DIR edges that
+# reached it: an edge reaches the count at the second rising edge after the
+# first one that samples it, so an edge three clocks or more before a clock
+# has been counted by it, and one less than two clocks before has not.
+# Returns the number of clocks checked.
+proc conversion::checkCounting {risingEdges cycles counts dirEdges from clockPeriod} {
+    if {[llength $cycles] != [llength $risingEdges] || [llength $counts] != [llength $risingEdges]} {
+        error "[llength $risingEdges] clock edges against [llength $cycles] counter and [llength $counts] count samples"
+    }
+    set checked {}
+    foreach edge $risingEdges cycle $cycles count $counts {
+        if {![string is integer -strict $cycle] || ![string is integer -strict $count]} {
+            error "a counter sample is not an integer: '$cycle', '$count'"
+        }
+        if {$edge >= $from} {
+            lappend checked [list $edge $cycle $count]
+        }
+    }
+    if {[llength $checked] < 2} {
+        error "fewer than two clocks to check after [expr {$from * 1e6}] us"
+    }
+    lassign [lindex $checked 0] first previous firstCount
+    foreach item [lrange $checked 1 end] {
+        lassign $item edge cycle count
+        set at [format %.3f [expr {$edge * 1e6}]]
+        if {$cycle != $previous + 1} {
+            error "the window counter went from $previous to $cycle at the clock at $at us"
+        }
+        set previous $cycle
+        set least [llength [edgesIn $dirEdges [expr {$first - 2 * $clockPeriod}] [expr {$edge - 3 * $clockPeriod}]]]
+        set most [llength [edgesIn $dirEdges [expr {$first - 3 * $clockPeriod}] [expr {$edge - 2 * $clockPeriod}]]]
+        set rise [expr {$count - $firstCount}]
+        if {$rise < $least || $rise > $most} {
+            error "the DIR count rose by $rise by the clock at $at us, where the DIR edges allow $least to $most"
+        }
+    }
+    return [llength $checked]
 }

@@ -26,9 +26,13 @@ set spreadTemperatures {7 47}
 # The supply bench reads the slope at its corner's temperature +-5 C
 set supplyStep 5
 
-# The current bench averages one DIR period after this settle
-set currentSettle 10e-6
+# The current bench averages one DIR period that starts at least this many
+# clocks after its late clock's first rising edge, past the trim restart
+# three clocks in, and checks the logic's window counter and DIR count
+set currentSettleClocks 4
 set currentClocks 32
+set cycleBits 15
+set countBits 12
 
 proc runFile {name} {
     return [file join [post::folder] $name]
@@ -197,12 +201,35 @@ proc spread_reach {} {
 
 proc current {} {
     set level [threshold]
-    set data [wave::read [runFile current.txt] {v(dir) i(vdd)}]
+    set columns [concat {v(dir) i(vdd) v(clk)} [wordColumns xlogic.cycle_ $::cycleBits] \
+        [wordColumns xlogic.count_ $::countBits]]
+    set data [wave::read [runFile current.txt] $columns]
+    set times [dict get $data time]
     set edges [dirEdges $data v(dir) $level]
-    lassign [conversion::meanOverPeriod [dict get $data time] [wave::column $data i(vdd)] \
-        $edges $::currentSettle $::currentClocks $::clockPeriod] mean period
+    set clocks [edgesOf $data v(clk) $level rise]
+    set settle [conversion::clockedSettle $clocks $::currentSettleClocks $::clockPeriod]
+
+    # The logic's window counter and DIR count half a clock after each rising
+    # edge, so that a flop that latched wrong voids the figure
+    set sampled {}
+    set cycles {}
+    set counts {}
+    foreach clock $clocks {
+        set t [expr {$clock + $::clockPeriod / 2}]
+        if {$t > [lindex $times end]} {
+            break
+        }
+        lappend sampled $clock
+        lappend cycles [wordAt $data xlogic.cycle_ $::cycleBits $t $level 0]
+        lappend counts [wordAt $data xlogic.count_ $::countBits $t $level 0]
+    }
+    set checked [conversion::checkCounting $sampled $cycles $counts $edges $settle $::clockPeriod]
+
+    lassign [conversion::meanOverPeriod $times [wave::column $data i(vdd)] \
+        $edges $settle $::currentClocks $clocks] mean period
     # ngspice's source current flows into the positive node
-    return [list "period_us = [expr {$period * 1e6}]" "idd_ua = [expr {-$mean * 1e6}]"]
+    return [list "period_us = [expr {$period * 1e6}]" "idd_ua = [expr {-$mean * 1e6}]" \
+        "clocks_checked = $checked"]
 }
 
 set bench [lindex $argv 0]

@@ -322,41 +322,145 @@ test post-reach-2 {a missing code fails} -body {
     list $code [figure $output slope_code0_hz_per_k] [figure $output slope_code127_hz_per_k]
 } -result {1 none none}
 
-# DIR edges at 6, 20, 38, 58 and 70 us, and a supply current of 2 uA to
-# 30 us, 4 uA to 58 us and 9 uA after. The period after the 10 us settle
-# runs from 20 to 58 us.
-proc currentCase {folder} {
-    file mkdir $folder
-    set dir [squareRows {6e-6 20e-6 38e-6 58e-6 70e-6} 100e-6 1.8]
-    set dirTimes [lmap row $dir {lindex $row 0}]
-    set rows {}
-    foreach t [lsort -real -unique [concat $dirTimes {30e-6 30.001e-6 58.002e-6}]] {
-        set current [expr {$t <= 30e-6 ? -2e-6 : ($t <= 58.001e-6 ? -4e-6 : -9e-6)}]
-        lappend rows [list $t [wave::at $dirTimes [lmap row $dir {lindex $row 1}] $t] $current]
+# Breakpoints of a word's bit that takes values at changes ({time value} pairs,
+# value 0 before the first), each change a 1 ns ramp
+proc bitBreaks {changes bit stop} {
+    set value 0
+    set breaks [list [list 0.0 0.0]]
+    foreach change $changes {
+        lassign $change t word
+        set next [expr {(($word >> $bit) & 1) ? 1.8 : 0.0}]
+        lappend breaks [list $t $value] [list [expr {$t + 1e-9}] $next]
+        set value $next
     }
-    writeWave $folder current.txt {time v(dir) i(vdd)} $rows
+    lappend breaks [list $stop $value]
+    return $breaks
 }
 
-test post-current-1 {supply current over the one period after the settle} -body {
+# The current bench's file: DIR toggling at dirToggles (high first), the clock
+# rising every 1 us from clockStart, the window counter rising one a clock and
+# the DIR count rising at the second rising edge after the first that follows
+# each DIR edge, each 1 ns after its clock edge, and a supply current of 2 uA
+# to 30 us, 4 uA to 58 us and 9 uA after. skip adds one to the window counter
+# from that clock on, as a flop that latched wrong would.
+proc currentRows {dirToggles clockStart {skip -1} {stop 100e-6}} {
+    set rising {}
+    for {set k 0} {$clockStart + $k * 1e-6 < $stop - 0.6e-6} {incr k} {
+        lappend rising [expr {$clockStart + $k * 1e-6}]
+    }
+    set columns [dict create]
+    dict set columns v(dir) [squareRows $dirToggles $stop 1.8]
+    set clock [list [list 0.0 0.0]]
+    foreach r $rising {
+        lappend clock [list $r 0.0] [list [expr {$r + 1e-9}] 1.8] \
+            [list [expr {$r + 0.5e-6}] 1.8] [list [expr {$r + 0.5e-6 + 1e-9}] 0.0]
+    }
+    lappend clock [list $stop 0.0]
+    dict set columns v(clk) $clock
+    set cycles {}
+    set cycle 0
+    foreach r $rising k [lsearch -all $rising *] {
+        incr cycle [expr {$k == $skip ? 2 : 1}]
+        lappend cycles [list $r $cycle]
+    }
+    set counts {}
+    set count 0
+    set counted {}
+    foreach edge $dirToggles {
+        set first [lsearch -bisect -real $rising $edge]
+        set at [lindex $rising [expr {$first + 3}]]
+        if {$at ne ""} {
+            lappend counted $at
+        }
+    }
+    foreach at [lsort -real $counted] {
+        lappend counts [list $at [incr count]]
+    }
+    for {set bit 0} {$bit < 15} {incr bit} {
+        dict set columns v(xlogic.cycle_$bit) [bitBreaks $cycles $bit $stop]
+    }
+    for {set bit 0} {$bit < 12} {incr bit} {
+        dict set columns v(xlogic.count_$bit) [bitBreaks $counts $bit $stop]
+    }
+    set current {}
+    foreach point {{0.0 -2e-6} {30e-6 -2e-6} {30.001e-6 -4e-6} {58.001e-6 -4e-6} {58.002e-6 -9e-6}} {
+        if {[lindex $point 0] < $stop} {
+            lappend current $point
+        }
+    }
+    dict set columns i(vdd) [lappend current [list $stop [lindex $current end 1]]]
+
+    set times {}
+    dict for {name breaks} $columns {
+        lappend times {*}[lmap point $breaks {lindex $point 0}]
+    }
+    set times [lsort -real -unique $times]
+    set names {v(dir) i(vdd) v(clk)}
+    foreach prefix {cycle count} bits {15 12} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            lappend names v(xlogic.${prefix}_$bit)
+        }
+    }
+    set rows {}
+    foreach t $times {
+        set row [list $t]
+        foreach name $names {
+            set breaks [dict get $columns $name]
+            lappend row [wave::at [lmap point $breaks {lindex $point 0}] [lmap point $breaks {lindex $point 1}] $t]
+        }
+        lappend rows $row
+    }
+    return [list [concat time $names] $rows]
+}
+
+# DIR edges at 6, 20, 38, 58 and 70 us and the clock from 5.5 us: the period
+# that starts four clocks after the clock's first rising edge runs from 20 to
+# 58 us and holds 38 rising clock edges, and the clocks from 9.5 to 98.5 us
+# are checked.
+proc currentCase {folder {skip -1}} {
+    file mkdir $folder
+    lassign [currentRows {6e-6 20e-6 38e-6 58e-6 70e-6} 5.5e-6 $skip] columns rows
+    writeWave $folder current.txt $columns $rows
+}
+
+test post-current-1 {supply current over the one period after the settle, with every clock checked} -body {
     set folder [makeDirectory post_current]
     currentCase $folder
     lassign [runPost current $folder] code output
-    list $code [format %.3f [figure $output idd_ua]] [format %.2f [figure $output period_us]]
-} -result [list 0 [format %.3f [expr {(2.0 * 10 + 4.0 * 28) / 38}]] 38.00]
+    list $code [format %.3f [figure $output idd_ua]] [format %.2f [figure $output period_us]] \
+        [figure $output clocks_checked]
+} -result [list 0 [format %.3f [expr {(2.0 * 10 + 4.0 * 28) / 38}]] 38.00 90]
 
 test post-current-2 {a garbled current fails} -body {
     set folder [makeDirectory post_current_garbled]
-    writeWave $folder current.txt {time v(dir) i(vdd)} {{0 0 -3e-6} {1e-6 1.8 garbled} {2e-6 0 -3e-6}}
+    lassign [currentRows {6e-6 20e-6 38e-6 58e-6 70e-6} 5.5e-6] columns rows
+    lset rows 40 2 garbled
+    writeWave $folder current.txt $columns $rows
     lassign [runPost current $folder] code output
     list $code [figure $output idd_ua]
 } -result {1 none}
 
-test post-current-3 {a period shorter than 32 clocks fails} -body {
+test post-current-3 {a period holding fewer than 32 rising clock edges fails} -body {
     set folder [makeDirectory post_current_short]
-    writeWave $folder current.txt {time v(dir) i(vdd)} [lmap row [squareRows {6e-6 20e-6 35e-6 50e-6} 60e-6 1.8] {list {*}$row -3e-6}]
+    lassign [currentRows {6e-6 20e-6 35e-6 50e-6} 5.5e-6 -1 60e-6] columns rows
+    writeWave $folder current.txt $columns $rows
     lassign [runPost current $folder] code output
-    list $code [figure $output idd_ua] [string match {*fewer than 32*} $output]
+    list $code [figure $output idd_ua] [string match {*holds 30 rising clock edges, fewer than 32*} $output]
 } -result {1 none 1}
+
+test post-current-4 {a window counter that skipped a value voids the figure} -body {
+    set folder [makeDirectory post_current_skip]
+    currentCase $folder 30
+    lassign [runPost current $folder] code output
+    list $code [figure $output idd_ua] [string match {*window counter went from 30 to 32*} $output]
+} -result {1 none 1}
+
+test post-current-5 {a file without the clock and the logic's counters fails} -body {
+    set folder [makeDirectory post_current_old]
+    writeWave $folder current.txt {time v(dir) i(vdd)} [lmap row [squareRows {6e-6 20e-6 38e-6 58e-6} 60e-6 1.8] {list {*}$row -3e-6}]
+    lassign [runPost current $folder] code output
+    list $code [figure $output idd_ua]
+} -result {1 none}
 
 test post-usage-1 {an unknown bench fails} -body {
     lindex [runPost nobench [temporaryDirectory]] 0

@@ -94,10 +94,15 @@ count to ±1 and the frequency to ±25%. It ran 50 ns steps until the latch
 glitched at ff_hot (see the note on that glitch) and now runs 25 ns, which read
 the same counts at tt and ss_cold as 50 ns. A run at 12.5 ns was not made.
 
-The supply-current bench keeps the damped trapezoidal rule at the default tolerances,
-with 100 ps clock edges (see the note on its run time), because the kit's flops
-mis-latch under Gear integration, and it reads a mean current rather than a trip
-time. The frequency scripts fail where two DIR edges lie within 1 µs, so a chattering
+The supply-current bench keeps the damped trapezoidal rule at reltol = 1e-3 with the
+absolute tolerances relaxed to 100 pA, 10 µV and 0.1 fC, with 100 ps clock edges
+(see the note on its run time), because the kit's flops mis-latch under Gear
+integration, and it reads a mean current rather than a trip time. Its post-script
+voids the figure unless the logic's window counter and DIR count followed every
+clock and DIR edge of the averaged period. At tt it read 4.4207 µA at 200 ns maximum
+steps and 4.4929 µA at 100 ns (the run folder's deck with ``.param step=100n``, run
+with signoff's ngspice start-up file), 1.6% apart against the row's margin of 1.58 µA,
+and 4.4474 µA at the default absolute tolerances. The frequency scripts fail where two DIR edges lie within 1 µs, so a chattering
 run gives no figure instead of a wrong one. The converter benches use KLU, which was
 17% faster than the default solver with the same result. The comparator benches use
 the default solver, because KLU stalled on them (see the note on the comparator
