@@ -31,8 +31,14 @@ within 0.02 mV, and make no spurious trip. The ladder's coefficient reads 214.0 
 
 The exception is the VH comparator's delay at ss, 1.62 V and 100 °C, 156.7 ns against the
 project's 150 ns. At ss_cold it is 147.8 ns, and the VL comparator reads 121.2 ns at the same
-crossing. The ramp there is 24.6 mV/µs against 17.0 mV/µs at ss_cold. We have not yet
-analysed which stage slows down. It is not mended and stands on the pending list
+crossing. The ramp there is 24.6 mV/µs against 17.0 mV/µs at ss_cold. The lag is dynamic:
+when VINT crosses VH the first stage's output stands 68 mV above the diode node and takes
+90 ns to reach it, and the second stage then takes 66 ns to switch the output nfet. Eight
+attempts are recorded in the design note "VH comparator slow at ss, 1.62 V and 100 °C".
+The best, with the loads and the second stage's copies at L = 0.7 µm and 24 tail units,
+reads 144.3 ns there and meets every comparator row at the sign-off corners, but it takes
+the model's curvature constant at tt from 3.73e-5 to 6.54e-5, which the RTL's 5/2^17 would
+no longer follow, so it is not adopted yet. The row stands on the pending list
 (``crossing_comparator_delay_vh``). A longer delay adds a nearly constant time to each
 half period, which the two-point trim removes to first order.
 

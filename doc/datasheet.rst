@@ -177,7 +177,7 @@ Characteristics
 ---------------
 
 Every figure below comes from ``signoff run signoff/thermo.toml`` in the ``.ci/run`` of
-commit c4f45a2 on 2026-12-24 (56 minutes on 8 cores). Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V,
+commit 14f2f56 on 2026-12-24 (45 minutes on 8 cores). Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V,
 −20 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 °C, low). "Worst" is the
 figure nearest its limit, at the corner named under "Where", and the source says whether it
 comes from the model, from transistors (with the ladder and the core simulated from their

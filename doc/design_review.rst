@@ -280,7 +280,7 @@ and checked here, and no reviewer outside the work has read them yet.
        the first cut. The current bench took about 24 minutes and ran past signoff's 30
        minutes in one CI run; with relaxed absolute tolerances, a clock that starts four
        clocks before the averaged period and a check that the logic counted every clock,
-       it takes about 12.
+       it took 13.9 minutes in the CI run of 14f2f56.
      - tcltests ``ctrl``, ``cosim`` and ``ctrl_gatesim``, the logic bench on the RTL and on
        the routed netlist, row ``supply_current``.
    * - C2

@@ -81,3 +81,6 @@ period of 32.003 µs and checks 32 clocks. The same deck at the default absolute
 tolerances took 17.8 minutes and read 4.4474 µA (0.6% apart), and at 100 ns
 maximum steps it read 4.4929 µA (1.6% above 200 ns), against the row's margin of
 1.58 µA. The deck is run from the run folder with signoff's ngspice start-up file.
+
+In the CI run of commit 14f2f56 on this machine, beside the other benches, it took 13.9
+minutes and read the same 4.4207 µA.

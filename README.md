@@ -86,7 +86,7 @@ thermo_ctrl against a reference written from the logic's description.
 ## Results
 
 Every figure below comes from `signoff run signoff/thermo.toml` in the `.ci/run` of commit
-c4f45a2 on 2026-12-24, which took 56 minutes on 8 cores. The ladder and the core are
+14f2f56 on 2026-12-24, which took 45 minutes on 8 cores. The ladder and the core are
 simulated from their extracted layouts and every other block from its schematic; the model's
 rows come from the converter model fitted to those block runs, the logic's from the RTL and
 the flow's from the routed layout (the datasheet, doc/datasheet.rst, names the source of
@@ -108,7 +108,7 @@ with the kit's resistors; it stands on `signoff/pending`, which CI prints.
 | Pulse-frequency change from 1.62 to 1.98 V, as equivalent temperature (whole circuit) | at most 1 | 0.90777 | °C | ff_hot | 0.69989 | 0.90777 | met on the schematic |
 | Buffer OTA phase margin in unity gain with its integrator load, worse of the two window ends | at least 55 | 67.13 | deg | ff_hot | 67.13 | 72.39 | met on the schematic |
 | Phase margin of the core's local feedback loops at nodes b and d, worst of both ROT states and trim codes 0, 76 and 127 | at least 45 | 54.59 | deg | ff_hot | 54.59 | 60.67 | met on the schematic |
-| Supply current, whole circuit with the logic clocked at 1 MHz, bench references excluded | at most 6 | 4.483 | uA | tt | 4.483 | 4.483 | met on the schematic |
+| Supply current, whole circuit with the logic clocked at 1 MHz, bench references excluded | at most 6 | 4.4207 | uA | tt | 4.4207 | 4.4207 | met on the schematic |
 | Logic count over its window against the integrator toggles in that window (whole circuit, typical) | at least -1, at most 1 | 0 | counts | tt | 0 | 0 | met on the schematic |
 | Logic count over its window against the integrator toggles in that window (whole circuit) | at least -1, at most 1 | 0 | counts | tt | 0 | 0 | met on the schematic |
 | Time from reset release, after the minimum reset hold that follows power-up, to the second integrator toggle; at most 1% of a 20 ms conversion | at most 200 | 89.099 | us | ss_cold | 19.58 | 89.099 | met on the schematic |
@@ -194,8 +194,8 @@ left out.
 
 The router and check_antennas report no violations. `make gates` turns the flow's
 6_final.v into the subcircuit thermo_ctrl_gates of kit cells that the current bench
-simulates (4.48 µA for the whole circuit at tt; the bench takes about 24 minutes, most of it
-in the logic's devices), and `make test` runs a gate-level testbench and the logic bench on
+simulates (4.42 µA for the whole circuit at tt; the bench takes about 14 minutes and 6.9 GB,
+most of it in the logic's devices), and `make test` runs a gate-level testbench and the logic bench on
 6_final.v in Icarus (tcl/gatesim.tcl) with the kit's functional cell models.
 
 ## Running it
@@ -226,9 +226,10 @@ bench at one corner, while designing:
 
 `.ci/run` installs what it needs, builds everything, runs the tests and then `signoff run`
 on signoff/thermo.toml, signoff/ladder.toml and signoff/core.toml. It aims at 30 minutes on
-8 cores and now takes about 56: the supply-current bench on the routed logic alone runs
-about 24 minutes, and the planted faults rerun their rows for about 14 minutes after the
-rows themselves (the model's error after trim on its 24 samples among them).
+8 cores and now takes about 45 (the spec rows 29 minutes, the planted faults 11 more): the
+supply-current bench on the routed logic runs about 14 minutes, the model's error after
+trim reruns on its 24 samples for the sink-ratio fault two at a time, and the whole-circuit
+benches spend some 45% of their steps within 30 ns after the clock source's edges.
 
 These runs are longer than CI allows and are make targets. Their records are committed:
 
