@@ -1,4 +1,4 @@
-* trim: gain over all 128 codes at 27 C, both rotation states
+* trim: each code's I_OUT slope from 0 to 85 C, both rotation states
 
 .csparam vddc={vdd}
 
@@ -53,8 +53,10 @@ xlcmpl ib_cmpl ib_cmpl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 p
 xlint ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * Solver settings
-* Steps between codes are 0.01% apart, so the default tolerance is too coarse.
-.option klu reltol=1e-6
+* A step between codes is about 0.7% of a slope that is itself the difference
+* of two currents, so the currents are solved to about 1e-8 of their value.
+* Ten times tighter does not converge.
+.option klu reltol=1e-7 abstol=1e-15 vntol=1e-9
 .include lib/core_nodeset.sp
 .nodeset v(xtapmux.m5_0)=0.44 v(xtapmux.m5_1)=0.44 v(xtapmux.m5_2)=0.44 v(xtapmux.m5_3)=0.44
 + v(xtapmux.m6_0)=0.44 v(xtapmux.m6_1)=0.44 v(vg2)=0.44
@@ -63,14 +65,32 @@ xlint ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 as=2.9 ad=2.9 ps=2
 set wr_singlescale
 set appendwrite
 
-* Both rotation states, each a sweep over every code
-dc vcode 0 127 1
-let rotation = 0 * v(code)
-wrdata trim.txt v(code) rotation i(vmout)
-alter vrot dc = $&vddc
-dc vcode 0 127 1
-let rotation = 0 * v(code) + 1
-wrdata trim.txt v(code) rotation i(vmout)
+* Each code at 0 and 85 C in both rotation states, then in one state with
+* every tolerance ten times looser, whose difference bounds the figures'
+* resolution
+foreach state 0 1
+  if $state = 0
+    alter vrot dc = 0
+  else
+    alter vrot dc = $&vddc
+  end
+  foreach celsius 0 85
+    option temp = $celsius
+    dc vcode 0 127 1
+    let rotation = 0 * v(code) + $state
+    let temperature = 0 * v(code) + $celsius
+    wrdata trim.txt v(code) rotation temperature i(vmout)
+  end
+end
+alter vrot dc = 0
+option reltol=1e-6 abstol=1e-14 vntol=1e-8
+foreach celsius 0 85
+  option temp = $celsius
+  dc vcode 0 127 1
+  let rotation = 0 * v(code)
+  let temperature = 0 * v(code) + $celsius
+  wrdata trim_loose.txt v(code) rotation temperature i(vmout)
+end
 .endc
 
 .end

@@ -1,41 +1,61 @@
-# Gain over the trim codes: rotation average, reach and step
+# Gain over the trim codes: slope, rotation average, reach and step
 
 namespace eval trimcodes {
-    namespace export gains reach stepMax
+    namespace export gains reach steps stepMax difference
     variable codes 128
 }
 
-# Rows of {code rotation current} to a list of gains indexed by code.
-# Each code must appear once in each rotation state, and the gain is the
-# mean of the two, as a conversion window sees it.
-proc trimcodes::gains {rows} {
+# Rows of {code rotation temperature current} to a list of gains indexed
+# by code. A code's gain is its slope between the two temperatures that the
+# rows hold, as the mean over the rotation states in $states (both, as a
+# conversion window sees them, unless told). Every code must appear once in
+# each of those states at each temperature, and in no other state.
+proc trimcodes::gains {rows {states {0 1}}} {
     variable codes
+    set temperatures {}
     foreach row $rows {
-        lassign $row code rotation current
+        if {[llength $row] != 4} {
+            error "row '$row' is not {code rotation temperature current}"
+        }
+        lassign $row code rotation temperature current
         if {$code != round($code) || $code < 0 || $code >= $codes} {
             error "code $code is not one of 0 to [expr {$codes - 1}]"
         }
-        if {$rotation != 0 && $rotation != 1} {
-            error "rotation $rotation is neither 0 nor 1"
+        if {[lsearch -exact -real $states $rotation] < 0} {
+            error "rotation $rotation is not one of $states"
         }
         if {$current <= 0.0} {
             error "code $code, rotation $rotation: current $current is not positive"
         }
-        set key [expr {round($code)}],[expr {round($rotation)}]
+        if {[lsearch -exact -real $temperatures $temperature] < 0} {
+            lappend temperatures $temperature
+        }
+        set key [expr {round($code)}],[expr {round($rotation)}],$temperature
         if {[info exists seen($key)]} {
-            error "code $code, rotation $rotation appears twice"
+            error "code $code, rotation $rotation at $temperature C appears twice"
         }
         set seen($key) $current
     }
+    if {[llength $temperatures] != 2} {
+        error "the rows hold [llength $temperatures] temperatures, not 2"
+    }
+    lassign [lsort -real $temperatures] cold hot
 
     set result {}
     for {set code 0} {$code < $codes} {incr code} {
-        foreach rotation {0 1} {
-            if {![info exists seen($code,$rotation)]} {
-                error "code $code, rotation $rotation is missing"
+        set slope 0.0
+        foreach rotation $states {
+            foreach temperature [list $cold $hot] {
+                if {![info exists seen($code,$rotation,$temperature)]} {
+                    error "code $code, rotation $rotation at $temperature C is missing"
+                }
             }
+            set slope [expr {$slope + ($seen($code,$rotation,$hot) - $seen($code,$rotation,$cold)) / ($hot - $cold) / [llength $states]}]
         }
-        lappend result [expr {($seen($code,0) + $seen($code,1)) / 2.0}]
+        if {$slope <= 0.0} {
+            error "code $code: slope $slope is not positive"
+        }
+        lappend result $slope
     }
     return $result
 }
@@ -50,20 +70,40 @@ proc trimcodes::reach {gains code reference} {
     return [expr {100.0 * ($gain / $base - 1.0)}]
 }
 
-# Largest step between adjacent codes, in percent of the lower gain
-proc trimcodes::stepMax {gains} {
+# Steps between adjacent codes, in percent of the lower gain; a fall counts
+# by its magnitude
+proc trimcodes::steps {gains} {
     if {[llength $gains] < 2} {
         error "fewer than two codes"
     }
-    set largest 0.0
+    set result {}
     set previous [lindex $gains 0]
     foreach gain [lrange $gains 1 end] {
         set lower [expr {min($gain, $previous)}]
-        set step [expr {100.0 * abs($gain - $previous) / $lower}]
-        if {$step > $largest} {
-            set largest $step
-        }
+        lappend result [expr {100.0 * abs($gain - $previous) / $lower}]
         set previous $gain
+    }
+    return $result
+}
+
+# Largest step between adjacent codes, in percent of the lower gain
+proc trimcodes::stepMax {gains} {
+    tcl::mathfunc::max {*}[steps $gains]
+}
+
+# Largest difference, in percentage points, between two sweeps of the same
+# codes in any step or in either reach against the reference code
+proc trimcodes::difference {gains other reference} {
+    if {[llength $gains] != [llength $other]} {
+        error "the sweeps hold [llength $gains] and [llength $other] codes"
+    }
+    set largest 0.0
+    foreach step [steps $gains] otherStep [steps $other] {
+        set largest [expr {max($largest, abs($step - $otherStep))}]
+    }
+    foreach code {0 end} {
+        set change [expr {[reach $gains $code $reference] - [reach $other $code $reference]}]
+        set largest [expr {max($largest, abs($change))}]
     }
     return $largest
 }
