@@ -9,10 +9,10 @@ COSIM := build/cosim/thermo_ctrl.so build/cosim/thermo_ctrl_short.so
 FLOW_RESULTS := build/flow/results/sky130hd/thermo_ctrl/base
 FLOW_FINAL := $(FLOW_RESULTS)/6_final.odb
 GATES := build/routed/thermo_ctrl_gates.spice
-NETLISTS := build/gen/thermo_ladder.spice build/gen/thermo_tapmux.spice
+NETLISTS := build/gen/thermo_ladder_taps.txt build/gen/thermo_ladder.spice build/gen/thermo_tapmux.spice
 LAYOUTS := build/layout/thermo_ladder.gds build/layout/thermo_core.gds
 
-.PHONY: all cosim flow gates netlists layout extracted image plots test convert curvature curvature-left model-parameters trim-table crossings trim-cover core-mismatch clean
+.PHONY: all cosim flow gates netlists layout extracted image plots test convert curvature curvature-left model-parameters trim-table ladder-slopes crossings trim-cover core-mismatch clean
 
 all: cosim flow gates netlists layout extracted
 
@@ -42,6 +42,10 @@ $(GATES): build/routed/thermo_ctrl.json tcl/make/gates.tcl
 
 # The generated block netlists, rebuilt for comparison with the committed ones
 netlists: $(NETLISTS)
+
+build/gen/thermo_ladder_taps.txt: spice/thermo_ladder_slopes.txt tcl/gen/taps.tcl tcl/model/fit.tcl
+	@mkdir -p build/gen
+	$(TCLSH) tcl/gen/taps.tcl $< $@
 
 build/gen/thermo_ladder.spice: spice/thermo_ladder_taps.txt tcl/gen/ladder.tcl tcl/gen/netlist.tcl
 	@mkdir -p build/gen
@@ -119,6 +123,11 @@ curvature-left:
 # The converter model's typical parameters, which the logic bench reads
 model-parameters: extracted
 	$(TCLSH) tcl/make/model_parameters.tcl
+
+# Each code's I_OUT slope at the three corners on the ladder as built, which
+# the tap table is generated from
+ladder-slopes: extracted
+	$(TCLSH) tcl/make/ladder_slopes.tcl
 
 # The trim procedure's gain table from the converter model at tt
 trim-table:

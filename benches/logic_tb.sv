@@ -1,9 +1,9 @@
 // Self-checking testbench of thermo_ctrl around the converter model
 //
 // usage: vvp IMAGE +parameters=FILE +trim=CODE +offset=WORD +k_numerator=N +k_shift=S
-// A reference written from the logic's specification counts the model's DIR
-// edges against its own clock count and predicts every report. It prints
-// "check NAME pass|fail", "conversions N" and "done".
+// A reference written from the logic's specification counts the DIR edges
+// that the logic receives against its own clock count and predicts every
+// report. It prints "check NAME pass|fail", "conversions N" and "done".
 
 `timescale 1ns / 1ps
 
@@ -59,7 +59,9 @@ module logic_tb #(parameter int TRIM_LATENCY = 3, parameter int REPORT_LATENCY =
         return corrected;
     endfunction
 
-    always @(model_dir or fast_dir) begin
+    // Taken on the logic's own DIR, because the model's edges do not reach it
+    // while the fast source drives it, and a change of source can make one
+    always @(dir) begin
         if (rst_n && $time > 0) pendingEdges.push_back(clocks + DIR_LATENCY);
     end
 

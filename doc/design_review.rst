@@ -257,7 +257,7 @@ this review.
 Changes after the plan
 ----------------------
 
-Three changes of the model and logic stage alter what the plan describes. They were made
+Four changes of the later stages alter what the plan describes. They were made
 and checked here, and no reviewer outside the work has read them yet.
 
 .. list-table::
@@ -298,3 +298,9 @@ and checked here, and no reviewer outside the work has read them yet.
      - I5 exact at code 76 at each temperature, n (held within 1 to 6) and the offset by
        least squares at the end codes, at 40 °C.
      - Row ``model_agreement`` at code 76, and row ``trim_error`` through the trim.
+   * - C4
+     - The trim bench took I_OUT at 27 °C as the gain. On the slope, code 0 reached
+       −39.85% and steps 0.718%.
+     - moderate
+     - Gain read as the 0 to 85 °C slope, taps re-spaced.
+     - Trim rows and ``trim_resolution``.

@@ -10,7 +10,7 @@
 
 module thermo_ctrl #(
     parameter int WINDOW_CYCLES = 20000,
-    // Curvature from the converter model at tt, 3.73e-5, rounded to a small
+    // Curvature of the converter model at tt (make curvature), as a small
     // numerator so that K*D costs one adder
     parameter int K_NUMERATOR = 5,
     parameter int K_SHIFT = 17
