@@ -47,7 +47,7 @@ build/gen/thermo_ladder_taps.txt: spice/thermo_ladder_slopes.txt tcl/gen/taps.tc
 	@mkdir -p build/gen
 	$(TCLSH) tcl/gen/taps.tcl $< $@
 
-build/gen/thermo_ladder.spice: spice/thermo_ladder_taps.txt tcl/gen/ladder.tcl tcl/gen/netlist.tcl
+build/gen/thermo_ladder.spice: spice/thermo_ladder_taps.txt tcl/gen/ladder.tcl tcl/gen/taptable.tcl tcl/gen/netlist.tcl
 	@mkdir -p build/gen
 	$(TCLSH) tcl/gen/ladder.tcl $< $@
 

@@ -8,20 +8,9 @@ if {$tapFile eq "" || $output eq ""} {
     exit 2
 }
 
-set taps {}
-set stream [open $tapFile]
-foreach line [split [read $stream] \n] {
-    if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-    lassign $line code resistance
-    if {$code != [llength $taps] || ![string is double -strict $resistance]} {
-        puts stderr "ladder: bad line '$line' in $tapFile"
-        exit 1
-    }
-    lappend taps $resistance
-}
-close $stream
-if {[llength $taps] != 128} {
-    puts stderr "ladder: $tapFile holds [llength $taps] taps, not 128"
+source [file join [file dirname [file normalize [info script]]] taptable.tcl]
+if {[catch {readTaps $tapFile} taps]} {
+    puts stderr "ladder: $taps"
     exit 1
 }
 lappend taps 0.0

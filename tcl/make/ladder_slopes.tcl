@@ -7,6 +7,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 cd $root
 source tcl/linefit.tcl
 source tcl/trimcodes.tcl
+source tcl/gen/taptable.tcl
 
 set corners {tt ss_cold ff_hot}
 set taps spice/thermo_ladder_taps.txt
@@ -20,20 +21,8 @@ if {[catch {exec {*}$command 2>@1} log]} {
     exit 1
 }
 
-# Tap resistances that the ladder was built from
-set resistances {}
-set stream [open $taps]
-foreach line [split [read $stream] \n] {
-    if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-    lappend resistances [lindex $line 1]
-}
-close $stream
-if {[llength $resistances] != 128} {
-    puts stderr "ladder_slopes: $taps holds [llength $resistances] taps, not 128"
-    exit 1
-}
-
 if {[catch {
+    set resistances [readTaps $taps]
     foreach corner $corners {
         set rows {}
         foreach row [linefit::readTable $out/spec/trim/${corner}_temp_27/trim.txt 5] {
