@@ -27,8 +27,11 @@ proc trimcodes::gains {rows {states {0 1}}} {
         if {$current <= 0.0} {
             error "code $code, rotation $rotation: current $current is not positive"
         }
-        if {[lsearch -exact -real $temperatures $temperature] < 0} {
+        set index [lsearch -exact -real $temperatures $temperature]
+        if {$index < 0} {
             lappend temperatures $temperature
+        } else {
+            set temperature [lindex $temperatures $index]
         }
         set key [expr {round($code)}],[expr {round($rotation)}],$temperature
         if {[info exists seen($key)]} {

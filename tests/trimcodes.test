@@ -65,6 +65,18 @@ test trimcodes-gains-order {rows in reverse order give the same gains} -body {
     expr {[trimcodes::gains [lreverse [sweep [geometric 1.006]]]] eq [trimcodes::gains [sweep [geometric 1.006]]]}
 } -result 1
 
+test trimcodes-gains-spelling {a temperature written two ways is one temperature} -body {
+    set rows {}
+    foreach row [sweep [geometric 1.006]] {
+        lassign $row code rotation celsius current
+        if {$rotation == 1 && $celsius == 85} {
+            set celsius 8.5e+01
+        }
+        lappend rows [list $code $rotation $celsius $current]
+    }
+    format %.6e [lindex [trimcodes::gains $rows] 76]
+} -result 1.000000e-09
+
 test trimcodes-gains-temperatures {any two temperatures, the slope per kelvin} -body {
     format %.6e [lindex [trimcodes::gains [sweep [geometric 1.006] -20 100]] 76]
 } -result 1.000000e-09
