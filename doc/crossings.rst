@@ -4,14 +4,14 @@ Crossing runs
 The sign-off corners tie slow process to cold, the low supply and high passives, and fast
 process to hot, the high supply and low passives. The crossing runs take those ties apart. We
 ran each block's shortest bench once at six crossings, without mismatch, with
-``make crossings`` on 2026-12-23. The ladder and core are extracted and the other blocks run
+``make crossings`` on 2026-12-25. The ladder and core are extracted and the other blocks run
 on their schematics. Every figure and row verdict of that run is in the generated record
 (``doc/crossing_runs.rst``).
 
 ========================  ===========================================  =====================
 Crossing                  What it tests                                Worst row it moved
 ========================  ===========================================  =====================
-ss, 1.98 V, −20 °C, high  slow and cold at the high supply             trim_step 0.6965%
+ss, 1.98 V, −20 °C, high  slow and cold at the high supply             reach down −40.39%
 ss, 1.62 V, −20 °C, low   slow transistors against low passives        core_loop_margin 52.6°
 ss, 1.62 V, 100 °C, high  slow and hot                                 comparator_delay_vh
 ff, 1.62 V, 100 °C, low   fast and hot at the low supply               trip offset −1.25 mV
@@ -23,11 +23,11 @@ Results
 -------
 
 Every row that the sign-off corners meet is met at the crossings, with one exception. The
-core's nonlinearity stays at or below 0.37 °C, the trim rows keep their reach (−40.05% and
-+41.36% at worst) and step (0.6965%), the OTA keeps 67.3° and the core loops 52.6° of phase
+core's nonlinearity stays at or below 0.37 °C, the trim rows keep their reach (−40.39% and
++41.16% at worst) and step (0.6909%), the OTA keeps 67.3° and the core loops 52.6° of phase
 margin, and the comparators keep their trip offset within ±1.25 mV, their chop residual
-within 0.02 mV, and make no spurious trip. The ladder's coefficient reads 214.0 to
-219.1 ppm/K, as at the sign-off corners, and stays on the pending list as out of reach.
+within 0.02 mV, and make no spurious trip. The ladder's coefficient reads 213.9 to
+219.0 ppm/K, as at the sign-off corners, and stays on the pending list as out of reach.
 
 The exception is the VH comparator's delay at ss, 1.62 V and 100 °C, 156.7 ns against the
 project's 150 ns. At ss_cold it is 147.8 ns, and the VL comparator reads 121.2 ns at the same
