@@ -7,7 +7,9 @@
 .param vdd=1.8
 .param supply=1.62
 .param reset_hold=2u
-.param step=25n
+.param step=12.5n
+* The figure is a 0.3% change of frequency, and at 25 ns steps the latch
+* still flipped one step early in some ff_hot runs, which moved it by 0.3 C.
 
 * Each point ends on the period counter. The limit holds 2.5 periods of
 * ss_cold at -25 C, the slowest point.

@@ -132,7 +132,7 @@ part. The first pass reads code 76 at both points:
 
     # code  temperature  16 window counts
     76 0   1136 1136 1136 1136 1136 1136 1136 1136 1136 1136 1136 1136 1136 1136 1136 1136
-    76 85  1458 1459 1458 1459 1459 1458 1459 1459 1459 1458 1459 1458 1459 1459 1459 1458
+    76 85  1458 1459 1458 1459 1459 1458 1459 1459 1458 1459 1459 1458 1459 1459 1458 1459
 
 ``tclsh tcl/trim.tcl tester.log`` answers ``READ 83 84 85``. The slope at code 76 is
 3.80 counts per kelvin, and the gain table ``model/trim_gains_tt.txt`` puts the nearest
@@ -141,14 +141,14 @@ are appended,
 
 .. code-block:: text
 
-    83 0   1189 1190 1190 1190 1189 1190 1190 1190 1189 1190 1190 1190 1189 1190 1190 1190
-    83 85  1527 1527 1527 1527 1527 1527 1528 1527 1527 1528 1527 1527 1528 1527 1527 1528
-    84 0   1197 1198 1197 1198 1198 1197 1198 1197 1198 1197 1198 1197 1198 1197 1198 1197
-    84 85  1537 1537 1537 1537 1537 1537 1538 1537 1537 1538 1537 1537 1538 1537 1537 1538
-    85 0   1206 1205 1206 1205 1206 1205 1206 1205 1205 1206 1205 1206 1205 1206 1205 1205
-    85 85  1547 1547 1547 1547 1548 1547 1547 1547 1547 1547 1548 1547 1547 1547 1548 1547
+    83 0   1190 1191 1190 1191 1191 1191 1190 1191 1191 1190 1191 1191 1190 1191 1191 1190
+    83 85  1529 1528 1529 1528 1529 1528 1529 1528 1529 1528 1529 1528 1529 1528 1529 1528
+    84 0   1198 1199 1199 1198 1199 1199 1198 1199 1199 1198 1199 1199 1198 1199 1199 1198
+    84 85  1538 1539 1539 1539 1539 1538 1539 1539 1539 1539 1538 1539 1539 1538 1539 1539
+    85 0   1206 1207 1206 1207 1207 1207 1206 1207 1207 1206 1207 1207 1206 1207 1207 1206
+    85 85  1549 1549 1549 1549 1549 1549 1549 1549 1549 1549 1549 1549 1549 1549 1549 1549
 
-the same command prints ``TRIM 84`` and ``OFFSET 1197``. The tool keeps the code whose
+the same command prints ``TRIM 84`` and ``OFFSET 1199``. The tool keeps the code whose
 measured slope is nearest 4 counts per kelvin. OFFSET is the mean window count at the two
 points less 170, so that the small gain step left after trim splits its error about
 42.5 °C. A missing, non-integer, negative or saturated count, equal temperatures, a slope

@@ -50,24 +50,24 @@ proc taps {table} {
 }
 
 # With slope as 1/R, the steps are resistance ratios: 80 kOhm times
-# 1.00686^76 at code 0 and over 1.00682^51 at code 127
+# 1.00686^76 at code 0 and over 1.00694^51 at code 127
 test taps-inverse {slope as 1/R at one corner} -body {
     lassign [taps [slopeTable inverse {tt {1.0 2e-10}}]] code values
     list $code [llength $values] [lindex $values 76] [lindex $values 0] [lindex $values 127]
-} -result {0 128 80000.000 134505.690 56564.826}
+} -result {0 128 80000.000 134505.690 56222.057}
 
 # A corner whose slope goes as R^-1.1 has the larger steps and sets the
-# spacing, 1.00686^(1/1.1) a code below the centre and 1.00682^(1/1.1)
+# spacing, 1.00686^(1/1.1) a code below the centre and 1.00694^(1/1.1)
 # above, in either order
 test taps-worst-corner {the corner with the larger steps sets the spacing} -body {
     lassign [taps [slopeTable worst {tt {1.0 2e-10} ss_cold {1.1 1.8e-10}}]] code values
     list $code [lindex $values 0] [lindex $values 127]
-} -result {0 128300.090 58375.717}
+} -result {0 128300.090 58054.045}
 
 test taps-worst-corner-order {the same corners the other way round} -body {
     lassign [taps [slopeTable worst_order {ss_cold {1.1 1.8e-10} tt {1.0 2e-10}}]] code values
     list $code [lindex $values 0] [lindex $values 127]
-} -result {0 128300.090 58375.717}
+} -result {0 128300.090 58054.045}
 
 # A code measured 0.01% high gets a tap 0.01% higher in resistance, so its
 # steps stay even, and the taps beside it do not move

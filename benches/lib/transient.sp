@@ -1,8 +1,9 @@
 * Transient options and the period counter of the converter's benches
 
 * Gear integration with trtol = 1 and reltol = 1e-4 resolves the comparator
-* trips at 25 ns steps. At 50 ns the latch now and then flipped one step early
-* at ff_hot, in one ROT state and not the other. The trapezoidal rule, even
+* trips at 25 ns steps, and the supply bench takes 12.5 ns. At 50 ns the latch
+* now and then flipped one step early at ff_hot, in one ROT state and not the
+* other. The trapezoidal rule, even
 * damped (xmu = 0.45), let the latch flip on a ringing RESET_N now and then,
 * and the VH comparator then tripped 1 to 2.5 mV early in some periods. KLU was
 * 17% faster than the default solver with the same result.

@@ -39,21 +39,30 @@ keeps its own residual from that fit, because the residual follows the
 code's bit pattern (the tap mux's leakage at 85 °C) and is nearly the same
 at every corner, up to 0.01 points on a step. Code 76 stays at 80 kΩ, and
 each further tap is placed so that the largest step over the three corners
-is 0.686% below code 76 and 0.682% above it. The steps below code 76 are the
-larger because the reach down has less room.
+is 0.686% below code 76 and 0.694% above it.
+
+The steps above code 76 are as large as the step row allows with a little
+margin, because the reach up is what covers the slowest parts. A first cut
+with 0.682% above code 76 reached +41.16 to +41.44%, and its pulse-frequency
+slope on the model at tt reached 1.3802 of code 76's. In CI the trim then
+refused one model sample at ss_cold (seed 4), whose code-76 slope of 2.875
+counts per kelvin needed a gain of 1.3913. On transistors that sample's
+untrimmed slope is as the others' (77.1 Hz/K in the spread bench, the
+others 76.5 to 77.5 Hz/K). Its model fit is 12% low, with a fitted
+capacitance 7% above the nominal run's, but the trim must still cover it.
 
 One pass from the old ladder's slopes was enough. On the new drawn ladder:
 
 ========  ==========  ==========  ============
 Corner    Code 0      Code 127    Largest step
 ========  ==========  ==========  ============
-tt        −40.501%    +41.343%    0.6878%
-ss_cold   −40.465%    +41.435%    0.6878%
-ff_hot    −40.497%    +41.158%    0.6875%
+tt        −40.502%    +42.193%    0.6956%
+ss_cold   −40.466%    +42.287%    0.6966%
+ff_hot    −40.499%    +42.003%    0.6932%
 ========  ==========  ==========  ============
 
 Code 0's tap rose from 141.9 to 144.1 kΩ and code 127's from 53.5 to
-54.0 kΩ. The ladder's coefficient reads +218.97 ppm/K at ss_cold, against
+53.9 kΩ. The ladder's coefficient reads +218.90 ppm/K at ss_cold, against
 +219.05 ppm/K before. On the converter model at tt the pulse-frequency slope
-at codes 0 and 127 is 0.5960 and 1.3802 of code 76's (``make trim-table``),
+at codes 0 and 127 is 0.5960 and 1.3877 of code 76's (``make trim-table``),
 against 0.6022 and 1.3967 before.

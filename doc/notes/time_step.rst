@@ -87,6 +87,12 @@ README. The trim-cover slope at code 127 read 134.96, 108.92 and 177.47 Hz/K at
 50 ns and 134.95, 108.89 and 172.74 Hz/K at 25 ns. At ff_hot, code 127 and
 47 °C, both ROT states gave 58,943.1 Hz at 25 ns and 58,943.7 Hz at 12.5 ns.
 
+The supply bench now takes 12.5 ns steps (see the note on the supply bench's
+early flip). On the ladder with the re-spaced taps it read 1.2112 °C at ff_hot
+at 25 ns, 0.9137 °C at 12.5 ns and 0.9122 °C at 6.25 ns, against a margin of
+0.086 °C at 12.5 ns (``signoff sim signoff/thermo.toml supply --corner ff_hot
+--at step=...``).
+
 The startup bench reads a time against a 200 µs limit. It takes 200 ns steps
 and starts the clock 20 µs before release, and read 24.06 µs at tt against
 24.30 µs at 100 ns. The whole-circuit bench counts DIR edges and checks the

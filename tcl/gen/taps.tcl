@@ -14,9 +14,11 @@ set centre 76
 set codes 128
 
 # Gain step between adjacent codes at the corner where it is largest, in
-# percent, below and above the centre code
+# percent, below and above the centre code. Above it the steps take nearly
+# all that the 0.7% limit allows, because the reach up covers the slowest
+# parts at ss_cold.
 set stepDown 0.686
-set stepUp 0.682
+set stepUp 0.694
 
 # Fit of log slope against log resistance, and its allowed residual
 set order 4

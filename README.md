@@ -56,7 +56,7 @@ offsets changes sign at mid-window and cancels to first order in the count.
 | CLK | input | 1 MHz | logic |
 | RST_N | input | active low, held at least 500 µs after VDD | logic reset, latch set, integrator parked at VL |
 | TRIM[6:0] | input | design centre 76 | gain trim, a higher code gives a higher gain |
-| OFFSET[11:0] | input | from the trim, 1197 on the model at tt | subtracted from the count; 0 bypasses the correction |
+| OFFSET[11:0] | input | from the trim, 1199 on the model at tt | subtracted from the count; 0 bypasses the correction |
 | DOUT[12:0] | output | two's complement | D + round(K·D·(D − 340)) with D = count − OFFSET, 4 LSB per kelvin, zero out of reset |
 | VALID | output | one clock high, 15 clocks after the window | a new DOUT |
 
@@ -208,8 +208,8 @@ kit must be under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`.
 The main job is one conversion at tt: the trim procedure finds TRIM and OFFSET on the
 converter model at tt, the converter runs on transistors at that code for one whole period,
 and the pulse frequency is read as the logic reads a 20 ms window. It prints the trim
-words, the pulse frequency and the temperature in °C (TRIM 84, OFFSET 1197,
-32,663 Hz and 27.14 °C at 27 °C when last run):
+words, the pulse frequency and the temperature in °C (TRIM 84, OFFSET 1199,
+32,694 Hz and 26.95 °C at 27 °C when last run):
 
     make convert
 
@@ -238,7 +238,7 @@ These runs are longer than CI allows and are make targets. Their records are com
 | `make trim-cover` | rows trim_cover_slow and trim_cover_fast, 8 mismatch samples at each corner | doc/trim_cover_runs.rst |
 | `make crossings` | each block's shortest bench at six crossings of process, supply, temperature and passives | doc/crossing_runs.rst, doc/crossings.rst |
 | `make core-mismatch` | the core alone on 16 fixed seeds at tt, with and without the full rotation | doc/core_mismatch.rst |
-| `make curvature` | the curvature constant K from the model at tt (4.20e-5; the RTL keeps 5/2^17, 3.81e-5, which moves a reading by at most 0.03 °C against it) | rtl/thermo_ctrl.sv |
+| `make curvature` | the curvature constant K from the model at tt, 3.00e-5 on the present ladder; the RTL keeps 5/2^17 (3.81e-5), because the estimate rests on integer counts and read from 3.00e-5 to 4.20e-5 on ladders that differ only away from code 76, and 0.81e-5 moves a reading by at most 0.07 °C | rtl/thermo_ctrl.sv |
 | `make ladder-slopes` | each code's I_OUT slope at tt, ss_cold and ff_hot on the ladder as built, from which `make netlists` re-spaces the taps | spice/thermo_ladder_slopes.txt |
 | `make trim-table` | the trim's gain table from the model at tt | model/trim_gains_tt.txt |
 | `make model-parameters` | the model's typical parameters that the logic bench reads | model/parameters_tt.txt |
