@@ -24,10 +24,10 @@ Results
 
 Every row that the sign-off corners meet is met at the crossings, with one exception. The
 core's nonlinearity stays at or below 0.37 °C, the trim rows keep their reach (−40.39% and
-+41.16% at worst) and step (0.6909%), the OTA keeps 67.3° and the core loops 52.6° of phase
++42.00% at worst) and step (0.6966%), the OTA keeps 67.3° and the core loops 52.6° of phase
 margin, and the comparators keep their trip offset within ±1.25 mV, their chop residual
 within 0.02 mV, and make no spurious trip. The ladder's coefficient reads 213.9 to
-219.0 ppm/K, as at the sign-off corners, and stays on the pending list as out of reach.
+218.9 ppm/K, as at the sign-off corners, and stays on the pending list as out of reach.
 
 The exception is the VH comparator's delay at ss, 1.62 V and 100 °C, 156.7 ns against the
 project's 150 ns. At ss_cold it is 147.8 ns, and the VL comparator reads 121.2 ns at the same

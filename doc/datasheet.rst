@@ -189,7 +189,7 @@ kit's resistors. The stretch rows gate nothing.
 .. include:: datasheet_table.rst
 
 Not in the table: the trim-cover rows run outside CI (``make trim-cover``). The slope at
-code 127 reads 106.65 Hz/K at ss_cold (mean −3σ, at least 100) and at code 0 75.90 Hz/K at
+code 127 reads 105.84 Hz/K at ss_cold (mean −3σ, at least 100) and at code 0 75.06 Hz/K at
 ff_hot (mean +3σ, at most 100). The crossing runs (``make crossings``) meet every row except
 the VH comparator's delay at ss, 1.62 V and 100 °C (156.7 ns against the project's 150 ns),
 where its change over the supply range is 2.44 ns, inside the 5 ns that the supply row's

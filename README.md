@@ -138,7 +138,7 @@ with the kit's resistors; it stands on `signoff/pending`, which CI prints.
 | Toggles of the core's inverted ROT in each window of the logic, the reported one and the one before | at least 1, at most 1 | 1 | toggles | tt | 1 | 1 | met on the schematic |
 
 The trim-cover rows run outside CI (`make trim-cover`): the slope at code 127 reads
-106.65 Hz/K at ss_cold (mean −3σ, at least 100) and at code 0 75.90 Hz/K at ff_hot (mean +3σ,
+105.84 Hz/K at ss_cold (mean −3σ, at least 100) and at code 0 75.06 Hz/K at ff_hot (mean +3σ,
 at most 100). The crossing runs (`make crossings`) meet every row except the VH comparator's
 delay at ss, 1.62 V and 100 °C (156.7 ns), which stands on the pending list.
 
