@@ -177,7 +177,7 @@ Characteristics
 ---------------
 
 Every figure below comes from ``signoff run signoff/thermo.toml`` in the ``.ci/run`` of
-commit 14f2f56 on 2026-12-24 (45 minutes on 8 cores). Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V,
+commit ea398dc on 2026-12-25 (50 minutes on 8 cores). Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V,
 −20 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 °C, low). "Worst" is the
 figure nearest its limit, at the corner named under "Where", and the source says whether it
 comes from the model, from transistors (with the ladder and the core simulated from their
@@ -201,10 +201,10 @@ Curvature
 After a two-point trim the reading still bends, because the ladder's resistance rises with
 temperature (+217 ppm/K first order, with a second-order term), and the sinh term, the loop
 delay and the core's slope factor add to it. On the model at tt without the correction the
-error after trim runs from −0.28 °C at −20 °C through +0.25 °C between 30 and 60 °C to
-−0.22 °C at 100 °C. The logic's correction with K = 5/2^17 (the model at tt gave
-3.73e-5) takes that to within ±0.13 °C at tt. K is the tt constant, and the other corners
-bend a little differently, so the error left after the correction is:
+error after trim runs from −0.34 °C at −20 °C through +0.19 °C between 30 and 40 °C to
+−0.28 °C at 100 °C. The logic's correction with K = 5/2^17 (``make curvature`` reads
+3.00e-5 on the model at tt) takes that to within ±0.19 °C at tt. K is the tt constant, and
+the other corners bend a little differently, so the error left after the correction is:
 
 .. list-table::
    :header-rows: 1
@@ -215,40 +215,40 @@ bend a little differently, so the error left after the correction is:
      - ss_cold
      - ff_hot
    * - −20
-     - −0.03
-     - +0.25
-     - −0.03
+     - −0.13
+     - −0.06
+     - −0.13
    * - 0
-     - 0.00
-     - +0.25
-     - 0.00
-   * - 20
+     - −0.09
+     - −0.06
      - −0.03
-     - +0.09
+   * - 20
+     - −0.16
+     - −0.13
      - −0.06
    * - 40
-     - 0.00
-     - +0.13
      - −0.06
-   * - 60
-     - 0.00
+     - −0.03
      - +0.06
-     - −0.13
+   * - 60
+     - −0.09
+     - −0.06
+     - +0.06
    * - 80
-     - +0.13
-     - +0.13
-     - −0.13
-   * - 100
-     - +0.03
      - 0.00
-     - −0.25
+     - 0.00
+     - +0.22
+   * - 100
+     - −0.06
+     - 0.00
+     - +0.25
 
 Each entry is the mean of 8 windows of the model without mismatch, trimmed by the
-procedure, so it carries about ±0.03 °C of count quantization. The worst is +0.38 °C at
-−10 °C at ss_cold. The entries come from ``make curvature-left`` on the parameter files
+procedure, so it carries about ±0.03 °C of count quantization. The worst is +0.25 °C at
+100 °C at ff_hot. The entries come from ``make curvature-left`` on the parameter files
 that the model bench of the CI run above left at each corner (``model_parameters.txt`` in
 its run folders). With mismatch and a single window a conversion, the error after trim is
-at most 0.75 °C (row ``trim_error``).
+at most 0.5 °C (row ``trim_error``).
 
 Plots
 -----

@@ -86,7 +86,7 @@ thermo_ctrl against a reference written from the logic's description.
 ## Results
 
 Every figure below comes from `signoff run signoff/thermo.toml` in the `.ci/run` of commit
-14f2f56 on 2026-12-24, which took 45 minutes on 8 cores. The ladder and the core are
+ea398dc on 2026-12-25, which took 50 minutes on 8 cores. The ladder and the core are
 simulated from their extracted layouts and every other block from its schematic; the model's
 rows come from the converter model fitted to those block runs, the logic's from the RTL and
 the flow's from the routed layout (the datasheet, doc/datasheet.rst, names the source of
@@ -98,21 +98,21 @@ with the kit's resistors; it stands on `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| I_OUT nonlinearity, -20 to 100 °C, against its least-squares line (extracted core) | at most 0.8 | 0.3408 | °C | ff_hot | 0.1916 | 0.3408 | met on the schematic |
-| Ladder first-order temperature coefficient, -20 to 100 °C, worst of lowest, centre and highest trim codes | at least -200, at most 200 | 219.05 | ppm/K | ss_cold | 214.07 | 219.05 | missed |
-| Untrimmed pulse-frequency slope at 27 °C against the design target, mean ±3σ of mismatch at each corner | at least -30, at most 30 | 25.817 | % | ff_hot, 3sigma of 8 samples | -24.158 | 25.817 | met on the schematic |
-| Lowest gain that the trim word reaches, against the design-centre code, 27 °C | at most -40 | -40.051 | % | ff_hot temp=27 | -40.911 | -40.051 | met on the schematic |
-| Highest gain that the trim word reaches, against the design-centre code, 27 °C | at least 40 | 41.363 | % | ff_hot temp=27 | 41.363 | 42.407 | met on the schematic |
-| Largest gain step between adjacent trim codes, 27 °C | at most 0.7 | 0.6965 | % | ss_cold temp=27 | 0.6825 | 0.6965 | met on the schematic |
-| Error after two-point trim at 0 and 85 °C, 20 ms conversion, -20 to 100 °C (model, every mismatch sample) | at most 1.5 | 0.75 | °C | ss_cold sample 2 | 0.25 | 0.75 | met on the schematic |
-| Pulse-frequency change from 1.62 to 1.98 V, as equivalent temperature (whole circuit) | at most 1 | 0.90777 | °C | ff_hot | 0.69989 | 0.90777 | met on the schematic |
+| I_OUT nonlinearity, -20 to 100 °C, against its least-squares line (extracted core) | at most 0.8 | 0.3402 | °C | ff_hot | 0.1911 | 0.3402 | met on the schematic |
+| Ladder first-order temperature coefficient, -20 to 100 °C, worst of lowest, centre and highest trim codes | at least -200, at most 200 | 218.9 | ppm/K | ss_cold | 213.93 | 218.9 | missed |
+| Untrimmed pulse-frequency slope at 27 °C against the design target, mean ±3σ of mismatch at each corner | at least -30, at most 30 | 26.883 | % | ff_hot, 3sigma of 8 samples | -24.449 | 26.883 | met on the schematic |
+| Lowest gain that the trim word reaches, against the design-centre code, 27 °C; the gain is the slope that the trim sets (0 to 85 °C), not I_OUT at one temperature | at most -40 | -40.466 | % | ss_cold temp=27 | -40.502 | -40.466 | met on the schematic |
+| Highest gain that the trim word reaches, against the design-centre code, 27 °C; the gain is the slope that the trim sets (0 to 85 °C), not I_OUT at one temperature | at least 40 | 42.002 | % | ff_hot temp=27 | 42.002 | 42.287 | met on the schematic |
+| Largest gain step between adjacent trim codes, 27 °C; the gain is the slope that the trim sets (0 to 85 °C), not I_OUT at one temperature | at most 0.7 | 0.6966 | % | ss_cold temp=27 | 0.6932 | 0.6966 | met on the schematic |
+| Error after two-point trim at 0 and 85 °C, 20 ms conversion, -20 to 100 °C (model, every mismatch sample) | at most 1.5 | 0.5 | °C | tt sample 3 | 0.25 | 0.5 | met on the schematic |
+| Pulse-frequency change from 1.62 to 1.98 V, as equivalent temperature (whole circuit) | at most 1 | 0.91366 | °C | ff_hot | 0.62193 | 0.91366 | met on the schematic |
 | Buffer OTA phase margin in unity gain with its integrator load, worse of the two window ends | at least 55 | 67.13 | deg | ff_hot | 67.13 | 72.39 | met on the schematic |
-| Phase margin of the core's local feedback loops at nodes b and d, worst of both ROT states and trim codes 0, 76 and 127 | at least 45 | 54.59 | deg | ff_hot | 54.59 | 60.67 | met on the schematic |
+| Phase margin of the core's local feedback loops at nodes b and d, worst of both ROT states and trim codes 0, 76 and 127 | at least 45 | 54.59 | deg | ff_hot | 54.59 | 60.69 | met on the schematic |
 | Supply current, whole circuit with the logic clocked at 1 MHz, bench references excluded | at most 6 | 4.4207 | uA | tt | 4.4207 | 4.4207 | met on the schematic |
 | Logic count over its window against the integrator toggles in that window (whole circuit, typical) | at least -1, at most 1 | 0 | counts | tt | 0 | 0 | met on the schematic |
 | Logic count over its window against the integrator toggles in that window (whole circuit) | at least -1, at most 1 | 0 | counts | tt | 0 | 0 | met on the schematic |
-| Time from reset release, after the minimum reset hold that follows power-up, to the second integrator toggle; at most 1% of a 20 ms conversion | at most 200 | 89.099 | us | ss_cold | 19.58 | 89.099 | met on the schematic |
-| Real-number model against transistors on pulse frequency | at least -0.5, at most 0.5 | 0.0819 | % | ff_hot temp=100 | -0.0595 | 0.0819 | met on the schematic |
+| Time from reset release, after the minimum reset hold that follows power-up, to the second integrator toggle; at most 1% of a 20 ms conversion | at most 200 | 91.599 | us | ss_cold | 19.58 | 91.599 | met on the schematic |
+| Real-number model against transistors on pulse frequency | at least -0.5, at most 0.5 | 0.0821 | % | ff_hot temp=100 | -0.0445 | 0.0821 | met on the schematic |
 | Failed checks of the self-checking logic bench around the converter model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Conversions that the logic bench checked | at least 16 | 22 | conversions | tt | 22 | 22 | met |
 | Output bits unknown after reset | at most 0 | 0 | bits | tt | 0 | 0 | met |
@@ -122,12 +122,13 @@ with the kit's resistors; it stands on `signoff/pending`, which CI prints.
 | Worst hold slack, slow corner, 5% derate | at least 0 | 0.5597 | ns | tt | 0.5597 | 0.5597 | met |
 | Worst setup slack, fast corner, 5% derate | at least 0 | 797.41 | ns | tt | 797.41 | 797.41 | met |
 | Worst hold slack, fast corner, 5% derate | at least 0 | 0.1689 | ns | tt | 0.1689 | 0.1689 | met |
-| Error after two-point trim within ±0.8 °C (model) | at most 0.8 | 0.75 | °C | ss_cold sample 2 | 0.25 | 0.75 | met on the schematic (stretch) |
-| Temperature step of one count in a 20 ms conversion, after trim (model) | at most 0.1 | 0.2507 | °C | ss_cold | 0.2499 | 0.2507 | missed on the schematic (stretch) |
-| Highest crossover of the core's local loops at b and d, over both ROT states and trim codes 0, 76 and 127 | at most 100000 | 60230 | Hz | ss_cold | 52520 | 60230 | met on the schematic |
+| Error after two-point trim within ±0.8 °C (model) | at most 0.8 | 0.5 | °C | tt sample 3 | 0.25 | 0.5 | met on the schematic (stretch) |
+| Temperature step of one count in a 20 ms conversion, after trim (model) | at most 0.1 | 0.2499 | °C | tt | 0.2494 | 0.2499 | missed on the schematic (stretch) |
+| Highest crossover of the core's local loops at b and d, over both ROT states and trim codes 0, 76 and 127 | at most 100000 | 60230 | Hz | ss_cold | 52510 | 60230 | met on the schematic |
+| Largest change of a gain step or of either trim reach, in one ROT state, when every tolerance of the trim bench is ten times looser | at most 0.01 | 0.00014 | % | ff_hot temp=27 | 0.00012 | 0.00014 | met on the schematic |
 | VH comparator delay to the latch input on the corner's own integrator ramp, worse of the two ROT states at 1.62 and 1.98 V | at most 150 | 147.83 | ns | ss_cold | 98.62 | 147.83 | met on the schematic |
 | VL comparator delay to the latch input on the corner's own integrator ramp, worse of the two ROT states at 1.62 and 1.98 V | at most 150 | 126.95 | ns | ss_cold | 85.29 | 126.95 | met on the schematic |
-| Largest change of either comparator's delay from 1.62 to 1.98 V in either ROT state, on the corner's own integrator ramp | at most 5 | 2.84 | ns | ss_cold | 2.11 | 2.84 | met on the schematic |
+| Largest change of either comparator's delay from 1.62 to 1.98 V in either ROT state, on the corner's own integrator ramp | at most 5 | 2.84 | ns | ss_cold | 2.1 | 2.84 | met on the schematic |
 | Systematic trip offset of the worse comparator on a 0.27 mV/us ramp, mean of the two ROT states, worse of 1.62 and 1.98 V, positive when late | at least -2, at most 2 | -1.245 | mV | ff_hot | -1.245 | 0.085 | met on the schematic |
 | Shift of the mean trip point of the two ROT states on a 1.6 mV/us ramp when a 10 mV threshold offset is planted on the VINT-side input device, against a pair as built, worse comparator, 1.62 V | at least -0.5, at most 0.5 | -0.018 | mV | ff_hot | -0.018 | 0.005 | met on the schematic |
 | Output falls of both comparators at 1.62 and 1.98 V while ROT toggles twice each way with VINT held 3 mV on the inactive side | at most 0 | 0 | trips | tt | 0 | 0 | met on the schematic |
@@ -226,10 +227,11 @@ bench at one corner, while designing:
 
 `.ci/run` installs what it needs, builds everything, runs the tests and then `signoff run`
 on signoff/thermo.toml, signoff/ladder.toml and signoff/core.toml. It aims at 30 minutes on
-8 cores and now takes about 45 (the spec rows 29 minutes, the planted faults 11 more): the
-supply-current bench on the routed logic runs about 14 minutes, the model's error after
-trim reruns on its 24 samples for the sink-ratio fault two at a time, and the whole-circuit
-benches spend some 45% of their steps within 30 ns after the clock source's edges.
+8 cores and now takes about 50 (the spec rows 32 minutes, the planted faults 13 more): the
+supply-current bench on the routed logic and the supply bench at each corner, which takes
+12.5 ns steps, run about 14 minutes each, the model's error after trim reruns on its 24
+samples for the sink-ratio fault two at a time, and the whole-circuit benches spend some 45%
+of their steps within 30 ns after the clock source's edges.
 
 These runs are longer than CI allows and are make targets. Their records are committed:
 
